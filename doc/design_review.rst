@@ -1,0 +1,252 @@
+.. -----------------------------------------------------------------------------
+.. design_review.rst        Review findings of the tripler and their coverage
+.. -----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+The tripler multiplies a 10 GHz differential reference by three and delivers
+30 GHz in quadrature to a double-balanced I/Q mixer. It is a two-stage
+sub-harmonic injection-locked ring of npn13G2 HBTs on a 1.2 V supply, ported
+from the tripler of "A 56–65 GHz Injection-Locked Frequency Tripler With
+Quadrature Outputs in 90-nm CMOS" (Section III). A tail-fed limiter in each
+stage injects the third harmonic of one quadrature input phase into the tank,
+and a band bank set by a power-up calibration places the lock window.
+
+The plan, "gaitrip: 30 GHz Quadrature Injection-Locked Tripler on SG13G2", was
+reviewed before any design work by three reviewers who had no part in it and
+were given only the requirements and the plan. They worked concrete cases with
+the kit's models in ngspice and with small phasor and Adler models. A
+feasibility study with the kit's HBT corner models followed and changed the
+plan again. The band bank and its calibration, which came out of that study,
+were then reviewed once more by one reviewer. No requirement was eased.
+
+The project is at step 1 of the order of work, so almost none of the tests
+named in this document exist yet. Step 1 adds exactly one check, the guard ring
+layout check (``gaitrip/checks/guard_ring.py``, run by ``make check-guard``),
+which the ``[[fault]] guard_ring_removed`` in ``signoff/primitives.toml`` must
+make fail. It covers none of the findings below. The steps of the order of work
+("gaitrip: 30 GHz Quadrature Injection-Locked Tripler on SG13G2", Section 11)
+are listed in the table below, and every finding names the step that adds its
+covering test.
+
+====  =========================================================================
+Step  Work
+====  =========================================================================
+1     Repository, CI, common-centroid npn13G2 pair and guard ring
+2     Spiral and its pi model
+3     NMOS mirror array and PPF array
+4     Sizing code, tripler schematic, band bank, calibration, and the freerun,
+      lock, locked and pm benches at three corners
+5     Band bank, signed off alone
+6     Tripler layout, extraction, signoff of every binding row, acceptance faults
+7     Monte Carlo, crossings, drift study, lock-gate cases
+8     Symbol, LEF, Verilog-A model, datasheet
+9     Mixer
+====  =========================================================================
+
+Where a binding row appears under step 4 and step 6, it is first met on the
+schematic and then signed off on the extracted netlist at tt, slow and fast.
+
+-----------------------
+1 Findings and coverage
+-----------------------
+
+1.1 Review of the plan
+======================
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 25 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Step
+   * - R1
+     - high
+     - An injector with its emitters at VSS gives h = I3/I1 of 0.30 to 0.37, and sized for 6 % of lock range at slow it misses the 10 GHz rejection by about 18 dB at fast.
+     - The limiter is a differential pair with a tail from the IBIAS mirrors, switched fully at the smallest PPF output, so I1 and I3 hold over the corners.
+     - Sizing code printing h, I1, I3 and current per corner (``study:sizing``). Rows ``lock_range`` and ``reject_10g``.
+     - 4, 6
+   * - R2
+     - high
+     - The ring deck free-runs at 28.91 GHz at slow and never locks at 30 GHz there, so every row at 10 GHz input fails.
+     - The sizing code centres the tank with the m/(2 Q_T) offset of the coupled ring and asks for a lock range above 2 (S + 1 %). The band bank later took over the centring (S2).
+     - Bench ``freerun`` at three corners. Rows ``lock_low_edge`` and ``lock_high_edge``.
+     - 4, 6
+   * - R3
+     - high
+     - ωRC of 1.22 at slow and 0.80 at fast splits the PPF outputs by about ±1.8 dB, which an exponential injector turns into 8 to 30° of I/Q error off the lock centre.
+     - The limiter of R1 removes the amplitude dependence. The sizing code computes the I3 imbalance per corner.
+     - Row ``iq_error`` at three corners. Primitive row ``ppf_balance``.
+     - 3, 4, 6
+   * - R4
+     - high
+     - With a 6 % Adler model a chirp reads a 5.9 % part as 6.4 to 7.9 %, and a 1.6 ns window sees a slip 0.1 % outside an edge in only 8 % of start phases.
+     - The chirp only brackets each edge, which is then found by fixed-frequency bisection (5 ns settle, 9 ns watch, drift under 0.1 rad). The locked bench prints only in_lock = 0 when unlocked, and the binding row ``in_lock`` was added.
+     - Tests of the lock code on synthetic slipping waveforms. Row ``in_lock``. Four lock-gate cases 0.15 % inside and outside the 6 % limit at each edge (``acceptance:lock_gate``).
+     - 4, 7
+   * - R5
+     - medium
+     - A single turn of 60 µm inner diameter gives 123 to 164 pH instead of 250 pH and about 252 mV-pk of swing, and the loads sum to 62 fF per node instead of 110 fF.
+     - L is computed from the geometry by the spiral model and chosen at 350 to 450 pH, with the swing near 350 mV-pk. The area estimate was raised.
+     - Rows ``spiral_q`` and ``spiral_l``. Hand-calculation test of the model (``study:inductor_model``).
+     - 2
+   * - R6
+     - medium
+     - A ring with 0.465 mA of injected current locked over 6.15 %, against 3.64 % or 3.03 % by the formula depending on the I_osc taken (ratio 1.69 or 2.03).
+     - I_osc is the in-phase fundamental of the tank current, Q_T comes from the AC admittance of the loaded node, and m ≤ 0.5. A ratio near 1.75 is expected, and one outside 2 is listed.
+     - Formula agreement against bench ``lock`` at tt (``study:formula_agreement``).
+     - 4
+   * - R7
+     - medium
+     - An injector with its emitters at VSS reaches 1.45 to 1.50 V collector-emitter at fast, above the 1.4 V minimum BVCEO, and the draft only printed it.
+     - The limiter tail lifts the emitters by at least 0.2 V, its base bias follows VDD, and ``vce_peak`` ≤ 1.4 V binds every HBT.
+     - Row ``vce_peak`` at three corners.
+     - 4, 6
+   * - R8
+     - medium
+     - One PPF resistor 30 % long gives 2.9° of I/Q error at the lock centre in a phasor model, under the 5° limit.
+     - The sizing code predicts the error of each fault at each corner before it is planted. A fault that is not caught stays in as a listed miss.
+     - ``[[fault]] ppf_resistor`` (``acceptance:ppf_fault``).
+     - 4, 6
+   * - R9
+     - medium
+     - A balanced ring deck with ideal tails gave 14.9 dB of 20 GHz rejection at the Q output at fast.
+     - Explained by S3. The locked bench starts its sources at zero and uses exact DFT bins over whole input periods.
+     - Rows ``reject_20g`` and ``reject_20g_mc`` (``study:monte_carlo``).
+     - 4, 6, 7
+
+1.2 Feasibility study
+=====================
+
+The study tested the central claim of the plan with ideal tails and passives
+and found the four points in the table below. Its best point still missed the
+high edge by 0.10 GHz at slow, the low edge by 0.16 GHz at fast, the 10 GHz
+rejection by 2.5 dB at fast and the I/Q error by 0.2° at slow. These misses
+are targets of step 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 25 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Step
+   * - S1
+     - study
+     - The selective injection path of R1 (200 pH resonator, 80 fF C_c) free-runs at 20.8 GHz, and 15 to 40 fF of C_c gives 38 to 43 GHz.
+     - The path was dropped, and the limiter joins the tank as in "A 56–65 GHz Injection-Locked Frequency Tripler With Quadrature Outputs in 90-nm CMOS" (Section III).
+     - No test of its own, because the path is not in the design. Bench ``freerun`` at three corners would show a wrong mode.
+     - 4
+   * - S2
+     - study
+     - With 11.5 to 13.8 % of lock range at every corner, the windows overlap only from 29.86 to 30.20 GHz against the 29.7 to 30.3 GHz of the edge rows.
+     - The edges are sized from transistor lock runs at each corner. A fixed tank could not be centred, so the band bank and its calibration were added.
+     - Bench ``lock`` at three corners. Rows ``lock_low_edge`` and ``lock_high_edge``.
+     - 4, 6
+   * - S3
+     - study
+     - The review deck's Q drive started at −141 mV and left an offset on the 2 pF input coupling, which made the 20 GHz of R9.
+     - Every source starts at zero and settles for five coupling time constants. The sizing code gives a limiter offset budget for ``reject_20g_mc``.
+     - Rows ``reject_20g`` and ``reject_20g_mc``.
+     - 4, 6, 7
+   * - S4
+     - study
+     - With the PPF outputs swapped between the stages, the ring locked I and Q in phase.
+     - Tripling reverses the quadrature sense, so the lagging stage's limiter is driven from the leading input phase.
+     - Row ``iq_error``, from the signed phase of the locked bench.
+     - 4
+
+1.3 Review of the band-bank change
+==================================
+
+The findings of the review of the band bank and its calibration are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 25 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Step
+   * - B1
+     - high
+     - The study's ring locks only at codes 1 and 2 at slow and 6 and 7 at fast, yet an unlocked code reads −117° at fast code 4, so a search by offset ends on an unlocked code.
+     - Each calibration step runs a short lock test (2 ns settle, 1 ns watch) whose beat sign gives the direction. The middle code of the locked run is taken, and the measurement applies its own lock test.
+     - Row ``in_lock`` and the printed ``band`` of bench ``locked`` at three corners.
+     - 4
+   * - B2
+     - high
+     - The kit's sg13_lv_nmos gives 378 to 577 fs at 10 µm, so the step falls to 2.2 %, the top-code tank Q to 6.9, and the corner spread needs six of seven steps.
+     - The bank is sized in the sizing code with the kit's switch, with four bits or a larger unit and a smaller L, and centred so that no corner lands on an end code.
+     - Rows ``bank_q`` and ``bank_step`` of the bank alone. Band code per corner from bench ``locked``.
+     - 4, 5
+   * - B3
+     - high
+     - A typical part calibrated at −40 °C takes code 5, which is unlocked at 85 °C.
+     - A drift study calibrates at one end of the temperature range and measures at the other, both ways, at three process corners. It stays listed until every binding row holds.
+     - Drift study on the signed-off netlist (``study:drift``).
+     - 7
+   * - B4
+     - medium
+     - Shrinking the tail-fed limiter pair fourfold cuts I3 by only 6 to 13 %, and the calibration re-centres the window, so ``injection_shrunk`` is caught only at fast.
+     - The fault shrinks the pair and its tail mirror output together. The sizing code predicts every fault at every corner, and ``ppf_resistor`` is expected as a listed miss.
+     - ``[[fault]] injection_shrunk`` must fail ``lock_range`` (``acceptance:injection_fault``).
+     - 4, 6
+   * - B5
+     - medium
+     - A fault re-runs its row at every corner, which brings the spec runs to about 2 100 simulated ns, or 19 to 36 minutes on 2 cores.
+     - Short calibration steps, one 9 ns watch per measurement, and an extracted netlist at or under 1 s of one core per simulated ns.
+     - Each bench timed once on the extracted netlist, and the CI time of each step recorded against its budget.
+     - 6
+
+The same reviewer found ``tail_halved`` still caught, at slow only (221 mV
+against the 300 mV ``swing`` row). The first review also corrected the
+headroom table with the kit's VBE (0.81, 0.76 and 0.86 V at tt, slow and fast
+and 0.88 V at slow_cold) and restated the simulation budget per simulated ns.
+Neither point has an ID or a test of its own.
+
+------------------------------------------
+2 Cases from the second review of the plan
+------------------------------------------
+
+The second review of the plan has one case so far. It was found by reading
+the plan, without simulation.
+
+2.1 Case 1, the crossings run only the free-running bench
+=========================================================
+
+"gaitrip: 30 GHz Quadrature Injection-Locked Tripler on SG13G2" (Section 1.2)
+runs each block's shortest bench once at the crossings. For the tripler that
+bench is ``freerun``, which has no injection and no binding row.
+
+At slow_cold the supply is 1.14 V and VBE is 0.88 V. With the study's limiter
+base bias of VDD − 0.2 V, the limiter's tail node sits near
+1.14 − 0.2 − 0.88 = 0.06 V, well under the 0.2 V at which the tail mirrors are
+sized to stay in saturation. The tail mirror is then deep in triode, the
+injected current collapses, and the lock range narrows or lock is lost.
+``freerun`` still oscillates at that crossing and the three signed-off corners
+pass, so the crossing run as planned would not show the failure.
+
+The tripler is not built yet (step 4 onwards), and nothing was simulated for
+it. The rule is carried into the plan of the crossing study. At every crossing
+the ``lock`` and ``locked`` benches run with their binding rows, not only
+``freerun``, and the limiter's tail voltage at slow_cold is added to the
+headroom table of the sizing code. The case is open and is listed on the
+pending list under ``study:crossings``, whose reason now names the ``lock`` and
+``locked`` benches. The headroom entry belongs to step 4
+and the crossing runs to step 7.

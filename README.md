@@ -1,0 +1,51 @@
+# gaitrip
+
+gaitrip is a Python library of layout primitives for the IHP SG13G2 process, drawn by the project's own code and signed off cell by cell. The library is proved on a 30 GHz quadrature LO for a receiver. The LO is a sub-harmonic injection-locked tripler (10 GHz in, 30 GHz I and Q out) on npn13G2 HBTs with sg13_lv_nmos and sg13_lv_pmos bias at 1.2 V, followed by the double-balanced I/Q mixer that it drives.
+
+## 1 Status
+
+The table below lists the cells built so far. Every other cell, row and study is on the open-items list `signoff/pending`, which CI prints.
+
+| Cell | Generator | Contents |
+|---|---|---|
+| hbt_pair | gaitrip/primitives/hbt_pair.py | common-centroid npn13G2 pair, A B B A with a shorted dummy at each end, inside a guard ring |
+| guard_ring | gaitrip/primitives/guard_ring.py | closed p+ substrate ring (Activ, pSD, Cont, Metal1) tied to VSS |
+
+The pair's ports are given in the table below.
+
+| Port | Description |
+|---|---|
+| C1, C2 | collectors of the two halves (Metal3) |
+| B1, B2 | bases of the two halves (Metal3) |
+| E | common emitter (Metal3) |
+| VSS | guard ring and substrate (Metal1) |
+
+## 2 Use
+
+Two commands do all of the set-up on a machine that has the tools of Section 3:
+
+    make          # builds every layout, netlist and bench deck from source, then runs signoff on each configuration
+    make test     # runs the project's own tests
+
+`make check-guard` runs the project's guard-ring check on the built pair. Everything that is built goes under `build/`, with one run folder for each cell in `build/work/`. Nothing of the kit is copied into the repository. The npn13G2 is written from the kit's KLayout PCell into `build/` and read into Magic with `gds readonly true`.
+
+## 3 Tools
+
+The project needs the tools below on PATH, and `PDK_ROOT` must hold `ihp-sg13g2`.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off (drc, lvs, pex, spec, faults) |
+| ngspice | benches |
+| magic | layout assembly, GDS writing |
+| klayout | the kit's PCells, the guard-ring check |
+| make, patch | build and fault copies |
+| python3 | the library, with the pinned packages of `requirements.txt` |
+
+Every package in `requirements.txt` is served by PyPI under that name, so no substitute is needed. `.ci/run` installs them and fails with a clear message where a tool is missing.
+
+## 4 Sign-off
+
+`signoff run signoff/primitives.toml` judges the primitives against the locked specification `signoff/primitives.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, each row with its reason. A reason that begins with `tool:` marks a place where signoff itself cannot serve the design, and the check of the project's own that stands in for it is named there.
+
+The locked files under `signoff/` are copies and are never edited. The pending list may only narrow the locked list, or add `tool:` rows.
