@@ -48,7 +48,7 @@ def test_schematic_repeats_instances():
     assert " m=" not in text.lower()
 
 
-@pytest.mark.parametrize("arguments", [{"emitters": 0}, {"emitters": 11}, {"units": 0}, {"dummies": -1}, {"spacing": 0.25}])
+@pytest.mark.parametrize("arguments", [{"emitters": 0}, {"emitters": 11}, {"units": 0}, {"dummies": -1}, {"spacing": 0.25}, {"ring_gap": 0.25}])
 def test_impossible_pair_is_refused(arguments):
     with pytest.raises(ValueError):
         HbtPair(**arguments)

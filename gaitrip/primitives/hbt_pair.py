@@ -39,8 +39,8 @@ class HbtPair:
             raise ValueError("emitters per device must be 1 to 10 (the PCell's Nx)")
         if self.units < 1 or self.dummies < 0:
             raise ValueError("at least one unit per device, and no negative count of dummies")
-        if self.spacing < 0.3:
-            raise ValueError("devices need at least 0.3 um between their outlines")
+        if self.spacing < 0.3 or self.ring_gap < 0.3:
+            raise ValueError("devices need at least 0.3 um to each other and to the ring")
         pattern = "".join("AB" if index % 2 == 0 else "BA" for index in range(self.units))
         self.order = ["D"] * self.dummies + list(pattern) + ["D"] * self.dummies
 
