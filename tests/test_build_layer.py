@@ -2,16 +2,18 @@
 # test_build_layer.py      Magic writer, kit export and guard-ring primitive
 # -----------------------------------------------------------------------------
 
-import os
-import shutil
-
 import pytest
 
 from gaitrip import kit, magic
 from gaitrip.primitives.guard_ring import GuardRing, RingError
 
-needs_magic = pytest.mark.skipif(not shutil.which("magic") or "PDK_ROOT" not in os.environ, reason="needs magic and PDK_ROOT")
-needs_klayout = pytest.mark.skipif(not shutil.which("klayout") or "PDK_ROOT" not in os.environ, reason="needs klayout and PDK_ROOT")
+
+def one_box(cell, layer, gds):
+    script = magic.Script()
+    script.new_cell(cell)
+    script.paint(layer, (0, 0, 1, 1))
+    script.write(cell, gds)
+    return script
 
 
 def test_empty_box_is_refused():
@@ -19,22 +21,14 @@ def test_empty_box_is_refused():
         magic.Script().paint("metal1", (1.0, 0.0, 1.0, 2.0))
 
 
-@needs_magic
 def test_unknown_layer_fails_the_run(tmp_path):
-    script = magic.Script()
-    script.new_cell("broken")
-    script.paint("nokitmetal", (0, 0, 1, 1))
-    script.write("broken", tmp_path / "broken.gds")
+    script = one_box("broken", "nokitmetal", tmp_path / "broken.gds")
     with pytest.raises(magic.MagicError):
         magic.run(script, tmp_path / "run", "broken")
 
 
-@needs_magic
 def test_clean_script_writes_gds(tmp_path):
-    script = magic.Script()
-    script.new_cell("plain")
-    script.paint("metal1", (0, 0, 1, 1))
-    script.write("plain", tmp_path / "plain.gds")
+    script = one_box("plain", "metal1", tmp_path / "plain.gds")
     magic.run(script, tmp_path / "run", "plain")
     assert (tmp_path / "plain.gds").stat().st_size > 0
 
@@ -48,13 +42,11 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
         kit.kit_root()
 
 
-@needs_klayout
 def test_unknown_pcell_fails(tmp_path):
     with pytest.raises(kit.KitError):
         kit.export_pcell("nokit_device", {}, "nokit_device", tmp_path)
 
 
-@needs_klayout
 def test_exported_npn_has_its_pins(tmp_path):
     device = kit.npn13g2(1, tmp_path)
     assert {"C", "B", "E"} <= set(device.pins)

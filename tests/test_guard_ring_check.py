@@ -170,7 +170,6 @@ def test_label_layers_and_case(tmp_path, label, layer):
     assert check(path).passed
 
 
-@pytest.mark.skipif(not KIT_CELLS.is_file(), reason="PDK cell library absent")
 def test_kit_npn13g2_pair(tmp_path):
     guarded = build(tmp_path / "kit.gds", [left(5.0), right(8.0)],
                     device=kit_npn)

@@ -21,10 +21,6 @@ CASES = ROOT / "tests" / "cases" / "pair"
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 
-def tools_present():
-    return all(shutil.which(tool) for tool in ("magic", "klayout")) and "PDK_ROOT" in os.environ
-
-
 # -----------------------------------------------------------------------------
 # Schematic and placement
 # -----------------------------------------------------------------------------
@@ -72,7 +68,6 @@ def build_copy(tmp_path, patch=None):
     return gds
 
 
-@pytest.mark.skipif(not tools_present(), reason="needs magic, klayout and PDK_ROOT")
 def test_built_pair_passes_guard_ring_check(tmp_path):
     result = check.check(build_copy(tmp_path), "hbt_pair")
     assert result.passed
@@ -80,7 +75,6 @@ def test_built_pair_passes_guard_ring_check(tmp_path):
     assert result.worst_distance_um < 5
 
 
-@pytest.mark.skipif(not tools_present(), reason="needs magic, klayout and PDK_ROOT")
 def test_pair_without_ring_fails_guard_ring_check(tmp_path):
     gds = build_copy(tmp_path, ROOT / "tests" / "faults" / "guard_ring_removed.patch")
     result = check.check(gds, "hbt_pair")
@@ -103,7 +97,6 @@ def pair_deck(tmp_path, netlist):
     return deck
 
 
-@pytest.mark.skipif("PDK_ROOT" not in os.environ or not shutil.which("ngspice"), reason="needs ngspice and PDK_ROOT")
 def test_matched_pair_has_no_offset(tmp_path):
     netlist = tmp_path / "hbt_pair.spice"
     netlist.write_text(HbtPair().schematic())
@@ -112,7 +105,6 @@ def test_matched_pair_has_no_offset(tmp_path):
     assert figures["collector_ma"] == pytest.approx(benches.PAIR["tail_a"] * 1e3 / 2, rel=0.01)
 
 
-@pytest.mark.skipif("PDK_ROOT" not in os.environ or not shutil.which("ngspice"), reason="needs ngspice and PDK_ROOT")
 def test_area_ratio_offset_matches_hand_calculation(tmp_path):
     # Three units against two at 0.25 mA each: nf VT ln(3/2) plus the emitter
     # resistance (re = 28.52 ohm, nf = 1.018 for Nx = 1 in the kit's model)
@@ -126,7 +118,5 @@ def test_area_ratio_offset_matches_hand_calculation(tmp_path):
 
 
 def test_bench_without_cell_fails(tmp_path):
-    if "PDK_ROOT" not in os.environ or not shutil.which("ngspice"):
-        pytest.skip("needs ngspice and PDK_ROOT")
     with pytest.raises(FigureError):
         run_ngspice(pair_deck(tmp_path, tmp_path / "missing.spice"), names=["offset_mv"], timeout_s=120)
