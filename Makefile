@@ -5,9 +5,10 @@
 PYTHON  ?= python3
 BUILD   := build
 CONFIGS := signoff/primitives.toml
-CELLS   := hbt_pair guard_ring
+CELLS   := hbt_pair guard_ring spiral spiral2
+MODEL   := $(BUILD)/models/inductor2.spice
 
-.PHONY: all layout netlists benches signoff test check-guard clean $(CELLS)
+.PHONY: all layout netlists models benches signoff test check-guard check-spiral doc clean $(CELLS)
 
 all: signoff
 
@@ -15,7 +16,10 @@ all: signoff
 # Layouts and schematics (one run folder per cell under build/work)
 # -----------------------------------------------------------------------------
 
-layout netlists: $(CELLS)
+layout netlists: models $(CELLS)
+
+models:
+	$(PYTHON) -m gaitrip.inductor --subcircuit $(MODEL)
 
 hbt_pair:
 	$(PYTHON) -m gaitrip.primitives.hbt_pair --folder $(BUILD)/work/hbt_pair \
@@ -24,6 +28,22 @@ hbt_pair:
 guard_ring:
 	$(PYTHON) -m gaitrip.primitives.guard_ring --folder $(BUILD)/work/guard_ring \
 	    --gds $(BUILD)/gds/guard_ring.gds --schematic $(BUILD)/netlists/guard_ring.spice
+
+# The kit has no inductor model and Magic extracts no inductor, so the spiral
+# carries the project's model and the project's extraction.
+spiral:
+	$(PYTHON) -m gaitrip.primitives.spiral --folder $(BUILD)/work/spiral \
+	    --gds $(BUILD)/gds/spiral.gds --schematic $(BUILD)/netlists/spiral.spice
+	$(PYTHON) -m gaitrip.extraction $(BUILD)/gds/spiral.gds --cell spiral --ports "LA LB VSS" \
+	    --out $(BUILD)/extracted/spiral.spice --folder $(BUILD)/work/spiral/extraction
+
+# Two turns with a TopMetal1 underpass, signed off for the drawing alone
+spiral2:
+	$(PYTHON) -m gaitrip.primitives.spiral --folder $(BUILD)/work/spiral2 --name spiral2 \
+	    --turns 2 --width 5 --spacing 2 --inner 56 \
+	    --gds $(BUILD)/gds/spiral2.gds --schematic $(BUILD)/netlists/spiral2.spice
+	$(PYTHON) -m gaitrip.extraction $(BUILD)/gds/spiral2.gds --cell spiral2 --ports "LA LB VSS" \
+	    --out $(BUILD)/extracted/spiral2.spice --folder $(BUILD)/work/spiral2/extraction
 
 benches:
 	$(PYTHON) -m gaitrip.benches --folder $(BUILD)/benches
@@ -36,9 +56,18 @@ signoff: layout benches
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
+	$(MAKE) --no-print-directory check-spiral
 
 check-guard: hbt_pair
 	$(PYTHON) -m gaitrip.checks.guard_ring $(BUILD)/gds/hbt_pair.gds --cell hbt_pair
+
+# Stands in for spiral_q while signoff's pex refuses the spiral's extraction
+check-spiral: models spiral benches
+	$(PYTHON) -m gaitrip.checks.spiral --bench $(BUILD)/benches/spiral.sp --include $(MODEL) \
+	    --include $(BUILD)/extracted/spiral.spice --limits signoff/primitives.limits.toml --folder $(BUILD)/work/check_spiral
+
+doc:
+	$(PYTHON) -m gaitrip.inductor --table doc/spiral_table.rst
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -22,14 +22,15 @@ feasibility study with the kit's HBT corner models followed and changed the
 plan again. The band bank and its calibration, which came out of that study,
 were then reviewed once more by one reviewer. No requirement was eased.
 
-The project is at step 1 of the order of work, so almost none of the tests
-named in this document exist yet. Step 1 adds exactly one check, the guard ring
-layout check (``gaitrip/checks/guard_ring.py``, run by ``make check-guard``),
-which the ``[[fault]] guard_ring_removed`` in ``signoff/primitives.toml`` must
-make fail. It covers none of the findings below. The steps of the order of work
-("gaitrip: 30 GHz Quadrature Injection-Locked Tripler on SG13G2", Section 11)
-are listed in the table below, and every finding names the step that adds its
-covering test.
+The project is at step 2 of the order of work, so most of the tests named in
+this document do not exist yet. Step 1 added the guard ring layout check
+(``gaitrip/checks/guard_ring.py``, run by ``make check-guard``), which the
+``[[fault]] guard_ring_removed`` in ``signoff/primitives.toml`` must make fail.
+It covers none of the findings below. Step 2 added the spiral, its pi model
+and the project's extraction, which cover R5 and the model part of R6 as
+Section 1.4 describes. The steps of the order of work ("gaitrip: 30 GHz
+Quadrature Injection-Locked Tripler on SG13G2", Section 11) are listed in the
+table below, and every finding names the step that adds its covering test.
 
 ====  =========================================================================
 Step  Work
@@ -96,14 +97,14 @@ The findings of the first review are listed in the table below.
      - medium
      - A single turn of 60 µm inner diameter gives 123 to 164 pH instead of 250 pH and about 252 mV-pk of swing, and the loads sum to 62 fF per node instead of 110 fF.
      - L is computed from the geometry by the spiral model and chosen at 350 to 450 pH, with the swing near 350 mV-pk. The area estimate was raised.
-     - Rows ``spiral_q`` and ``spiral_l``. Hand-calculation test of the model (``study:inductor_model``).
+     - Hand-calculation tests of the model in ``tests/test_inductor.py`` (``test_inductance_matches_wheeler``, ``test_dc_resistance_matches_hand_calculation``). The ``spiral_q`` row, run by ``make check-spiral`` while signoff cannot run it (``spiral_l`` waits with it, see Section 1.4).
      - 2
    * - R6
      - medium
      - A ring with 0.465 mA of injected current locked over 6.15 %, against 3.64 % or 3.03 % by the formula depending on the I_osc taken (ratio 1.69 or 2.03).
      - I_osc is the in-phase fundamental of the tank current, Q_T comes from the AC admittance of the loaded node, and m ≤ 0.5. A ratio near 1.75 is expected, and one outside 2 is listed.
-     - Formula agreement against bench ``lock`` at tt (``study:formula_agreement``).
-     - 4
+     - Formula agreement against bench ``lock`` at tt (``study:formula_agreement``). The spiral model that Q_T is taken from is held equal to its subcircuit's AC impedance by ``tests/test_inductor.py`` (``test_subcircuit_matches_model``).
+     - 2, 4
    * - R7
      - medium
      - An injector with its emitters at VSS reaches 1.45 to 1.50 V collector-emitter at fast, above the 1.4 V minimum BVCEO, and the draft only printed it.

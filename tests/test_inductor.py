@@ -1,0 +1,166 @@
+# -----------------------------------------------------------------------------
+# test_inductor.py         Spiral pi model, its subcircuit and hand numbers
+# -----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from gaitrip import inductor
+from gaitrip.inductor import GeometryError, Spiral
+from gaitrip.measure.figures import FigureError, run_ngspice
+
+GEOMETRIES  = [Spiral(1, 10.0, 2.0, 140.0), Spiral(2, 5.0, 2.0, 56.0), Spiral(3, 4.0, 2.0, 44.0)]
+FREQUENCY   = 30e9
+
+# Default spiral by hand (d_in 140 um, d_out 160 um, d_avg 150 um, rho 0.0667)
+# Wheeler: 2.25 mu0 150 um / (1 + 3.55 * 0.0667) = 424.12 pH / 1.2367
+WHEELER_H   = 342.95e-12
+# Centre line 150 um: 8 tan(22.5 deg) 150 = 497.06 um of coil, plus two 20 um
+# leads = 537.06 um, 53.71 sq at 0.011 ohm/sq
+HAND_OHMS   = 0.5908
+
+ECHO        = ['echo "l_ph = $&l_ph"', 'echo "q = $&q"']
+
+
+def within(value, reference, tolerance):
+    return abs(value / reference - 1) <= tolerance
+
+
+def bench(folder, spiral, *, temperature=None, include=None, measures=ECHO):
+    """A deck that drives LA with 1 A at 30 GHz, LB and SUB grounded."""
+    if include is None:
+        include = folder / "inductor2.spice"
+        include.write_text(inductor.subcircuit())
+    lines = ["* inductor2 subcircuit against the Python model", f".include {include}"]
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    lines += [
+        "Iac     0    la   dc 0 ac 1",
+        f"Xdut    la   0    0    inductor2 w={spiral.width:g}u s={spiral.spacing:g}u "
+        f"d={spiral.inner:g}u nr_r={spiral.turns}",
+        ".control",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        "let z = v(la)",
+        f"let l_ph = imag(z) / (2 * {math.pi!r} * {FREQUENCY:g}) * 1e12",
+        "let q = imag(z) / real(z)",
+        *measures,
+        ".endc",
+        ".end",
+    ]
+    deck = folder / "spiral.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+# -----------------------------------------------------------------------------
+# Python model against the SPICE subcircuit
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("spiral, temperature", [(spiral, None) for spiral in GEOMETRIES] + [(GEOMETRIES[1], 85)],
+                         ids=["default", "two_turns", "three_turns", "two_turns_85c"])
+def test_subcircuit_matches_model(tmp_path, spiral, temperature):
+    figures = run_ngspice(bench(tmp_path, spiral, temperature=temperature), cwd=tmp_path,
+                          names=["l_ph", "q"], timeout_s=60)
+    model = inductor.figures(spiral, FREQUENCY, inductor.TNOM if temperature is None else temperature)
+    assert figures["l_ph"] == pytest.approx(model.inductance_ph, rel=0.01)
+    assert figures["q"] == pytest.approx(model.q, rel=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Hand calculation
+# -----------------------------------------------------------------------------
+
+def test_inductance_matches_wheeler():
+    series = inductor.elements(Spiral(), FREQUENCY).inductance
+    assert within(series, WHEELER_H, 0.10)
+
+    # A model off by a factor of 2, or just past the bound, is caught
+    assert not within(2 * series, WHEELER_H, 0.10)
+    assert not within(series / 2, WHEELER_H, 0.10)
+    assert not within(1.101 * WHEELER_H, WHEELER_H, 0.10)
+
+
+def test_dc_resistance_matches_hand_calculation():
+    resistance = inductor.figures(Spiral()).dc_resistance
+    assert within(resistance, HAND_OHMS, 0.01)
+
+    assert not within(2 * resistance, HAND_OHMS, 0.01)
+    assert not within(1.011 * HAND_OHMS, HAND_OHMS, 0.01)
+
+
+# -----------------------------------------------------------------------------
+# Geometry rules
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("geometry, message", [
+    ((0, 10.0, 2.0, 140.0),    "turns"),
+    ((1.5, 10.0, 2.0, 140.0),  "turns"),
+    ((1, 1.99, 2.0, 140.0),    r"width 1\.99 .*TM2\.a"),
+    ((2, 5.0, 1.99, 56.0),     r"spacing 1\.99 .*TM2\.b"),
+    ((2, 5.0, 2.0, 40.0),      r"inner diameter 40 .*too small"),
+    ((1, 10.005, 2.0, 140.0),  r"width .*grid"),
+    ((1, 10.0, 2.0, 140.001),  r"inner .*grid"),
+    ((True, 10.0, 2.0, 140.0), "turns"),
+    ((1, float("nan"), 2.0, 140.0), "width must be a finite"),
+    ((1, 10.0, float("inf"), 140.0), "spacing must be a finite"),
+])
+def test_impossible_geometry_is_refused(geometry, message):
+    with pytest.raises(GeometryError, match=message):
+        Spiral(*geometry)
+
+
+def test_minimum_width_and_spacing_are_accepted():
+    spiral = Spiral(2, 2.0, 2.0, 56.0)
+    assert (spiral.width, spiral.spacing) == (2.0, 2.0)
+
+
+# -----------------------------------------------------------------------------
+# Broken SPICE output
+# -----------------------------------------------------------------------------
+
+def test_deck_without_q_fails(tmp_path):
+    deck = bench(tmp_path, Spiral(), measures=ECHO[:1])
+    with pytest.raises(FigureError, match="q not found"):
+        run_ngspice(deck, cwd=tmp_path, names=["l_ph", "q"], timeout_s=60)
+
+
+def test_nan_q_fails(tmp_path):
+    # ngspice refuses a division by zero, so the NaN is made as ln(0) - ln(0)
+    nan = ["let void = ln(0 * real(z))", "let q = void - void", *ECHO]
+    deck = bench(tmp_path, Spiral(), measures=nan)
+    with pytest.raises(FigureError, match="not a finite number"):
+        run_ngspice(deck, cwd=tmp_path, names=["l_ph", "q"], timeout_s=60)
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    deck = bench(tmp_path, Spiral(), include=tmp_path / "missing.spice")
+    with pytest.raises(FigureError, match="missing.spice"):
+        run_ngspice(deck, cwd=tmp_path, names=["l_ph", "q"], timeout_s=60)
+
+
+# -----------------------------------------------------------------------------
+# Low frequency, resonance and table
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("spiral", GEOMETRIES, ids=["default", "two_turns", "three_turns"])
+def test_low_frequency_resistance_is_dc(spiral):
+    result = inductor.figures(spiral, 1e6)
+    assert result.resistance == pytest.approx(result.dc_resistance, rel=0.02)
+
+
+@pytest.mark.parametrize("spiral", GEOMETRIES, ids=["default", "two_turns", "three_turns"])
+def test_reactance_changes_sign_at_self_resonance(spiral):
+    resonance = inductor.self_resonance(spiral)
+    assert inductor.impedance(spiral, resonance * 0.999).imag > 0
+    assert inductor.impedance(spiral, resonance * 1.001).imag < 0
+
+
+def test_table_names_commit_and_every_geometry():
+    text = inductor.table("abc1234")
+    assert "abc1234" in text
+
+    rows = [line.split() for line in text.splitlines() if line[:1].isdigit()]
+    assert len(rows) == len(inductor.TABLE)
+    for row, (turns, width, spacing, inner) in zip(rows, inductor.TABLE):
+        assert row[:4] == [f"{turns}", f"{width:g}", f"{spacing:g}", f"{inner:g}"]

@@ -10,6 +10,8 @@ The table below lists the cells built so far. Every other cell, row and study is
 |---|---|---|
 | hbt_pair | gaitrip/primitives/hbt_pair.py | common-centroid npn13G2 pair, A B B A with a shorted dummy at each end, inside a guard ring |
 | guard_ring | gaitrip/primitives/guard_ring.py | closed p+ substrate ring (Activ, pSD, Cont, Metal1) tied to VSS |
+| spiral | gaitrip/primitives/spiral.py | tank spiral: one octagonal TopMetal2 turn, 10 µm wide, 140 µm inside, in a substrate ring |
+| spiral2 | gaitrip/primitives/spiral.py | two-turn spiral with a TopMetal1 underpass, 5 µm wide, 56 µm inside, in a substrate ring |
 
 The pair's ports are given in the table below.
 
@@ -20,6 +22,8 @@ The pair's ports are given in the table below.
 | E | common emitter (Metal3) |
 | VSS | guard ring and substrate (Metal1) |
 
+The spirals' ports are LA and LB (TopMetal2 lead stubs) and VSS (the substrate ring, Metal1). Their model, extraction and figures are described in `doc/spiral.rst`.
+
 ## 2 Use
 
 Two commands do all of the set-up on a machine that has the tools of Section 3:
@@ -27,7 +31,7 @@ Two commands do all of the set-up on a machine that has the tools of Section 3:
     make          # builds every layout, netlist and bench deck from source, then runs signoff on each configuration
     make test     # runs the project's own tests
 
-`make check-guard` runs the project's guard-ring check on the built pair. Everything that is built goes under `build/`, with one run folder for each cell in `build/work/`. Nothing of the kit is copied into the repository. The npn13G2 is written from the kit's KLayout PCell into `build/` and read into Magic with `gds readonly true`.
+`make check-guard` runs the project's guard-ring check on the built pair, and `make check-spiral` runs the spiral bench on the project's extraction of the spiral at every corner (it stands in for a row that signoff cannot run, see Section 4). `make doc` writes the spiral's table of figures, `doc/spiral_table.rst`, from the model. Everything that is built goes under `build/`, with one run folder for each cell in `build/work/`. Nothing of the kit is copied into the repository. The npn13G2 is written from the kit's KLayout PCell into `build/` and read into Magic with `gds readonly true`. The spiral's coil is drawn by the project's KLayout Python, because it needs the IND pin and text layers, and is read into Magic the same way. The kit has no inductor model, so `make models` renders the project's `inductor2` subcircuit into `build/models/`.
 
 ## 3 Tools
 
@@ -37,8 +41,8 @@ The project needs the tools below on PATH, and `PDK_ROOT` must hold `ihp-sg13g2`
 |---|---|
 | signoff | the project's sign-off (drc, lvs, pex, spec, faults) |
 | ngspice | benches |
-| magic | layout assembly, GDS writing |
-| klayout | the kit's PCells, the guard-ring check |
+| magic | layout assembly, GDS writing, the project's extraction of cells with spirals |
+| klayout | the kit's PCells, the spiral's coil, the guard-ring check |
 | make, patch | build and fault copies |
 | python3 | the library, with the pinned packages of `requirements.txt` |
 
