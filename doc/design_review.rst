@@ -221,6 +221,43 @@ headroom table with the kit's VBE (0.81, 0.76 and 0.86 V at tt, slow and fast
 and 0.88 V at slow_cold) and restated the simulation budget per simulated ns.
 Neither point has an ID or a test of its own.
 
+1.4 Spiral and its model
+========================
+
+Step 2 built the tank spiral, its lumped pi model (``gaitrip/inductor.py``
+with the subcircuit ``inductor2``) and the project's extraction of cells with
+spirals. The model was run over the geometries of the plan, and the points in
+the list below bear on later steps. The figures are the model's at 30 GHz and
+27 °C (``make doc`` and ``make check-spiral`` at commit 2be904c).
+
+* A single turn of 100 µm inner diameter gives 256 pH, not the 400 pH of
+  "gaitrip: 30 GHz Quadrature Injection-Locked Tripler on SG13G2" (Section
+  3.1). The default spiral is therefore a single turn of 10 µm at 140 µm inner
+  diameter, 401 pH and Q 15.3 by the model, 410 pH and Q 13.6 to 16.8 over the
+  corners on the project's extraction.
+* The turns' oxide capacitance, area and edge, is 60.7 fF, about 30 fF at each
+  port, against the 4 fF that the node budget of Section 3.1 gives the spiral.
+  The 401 pH is the reactance at LA and already holds that capacitance. At
+  30 GHz it resonates with 70 fF, which leaves about 12 fF beside the budget's
+  other 58 fF of loads, under the band bank's off-state floor of about 20 fF
+  (B2). The tank would then sit near 28.5 GHz at the lowest code, so the
+  sizing of step 4 must either take a smaller spiral (a single turn of 110 µm
+  gives 290 pH and leaves 39 fF) or smaller loads. This is open for step 4.
+* Two turns need their underpass on the innermost turn's flat side. With the
+  project's crossing, two turns of 5 µm give at least 570 pH at Q 9.3, under
+  the ``spiral_q`` limit, so no two-turn coil is a tank candidate. The
+  two-turn cell ``spiral2`` is signed off for its drawing only.
+* signoff's pex asks the project's extraction to hold half of the wiring
+  capacitance that Magic finds in the whole layout. Magic counts the coil's
+  metal (18.9 fF in ``spiral``), while the coil's capacitance is in the model,
+  so the item is open with a ``tool:`` reason and ``spiral_q`` cannot run
+  there. ``make check-spiral`` runs the bench on the project's extraction at
+  the three corners in its place.
+
+The hand-calculation tests of the model cover R5, and the subcircuit test
+covers the model part of R6, as the table of Section 1.1 names. The rest of
+R6 needs the tripler (step 4).
+
 ------------------------------------------
 2 Cases from the second review of the plan
 ------------------------------------------
