@@ -18,13 +18,9 @@ from pathlib import Path
 import klayout.db as db
 
 from . import magic
+from .primitives.spiral import IND, IND_PIN, IND_TEXT, TEXT, TOPMETAL1, TOPMETAL2, TOPMETAL2_PIN, TOPVIA2
 
-TOPMETAL2       = (134, 0)
-COIL_LAYERS     = [(134, 0), (134, 2), (126, 0), (126, 2), (133, 0)]
-IND             = (27, 0)
-IND_PIN         = (27, 2)
-IND_TEXT        = (27, 25)
-TEXT            = (63, 0)
+COIL_LAYERS     = [TOPMETAL2, TOPMETAL2_PIN, TOPMETAL1, (126, 2), TOPVIA2]
 LABEL           = (134, 25)
 OUTSIDE         = 0.5           # um, from the marker's edge to the port's label
 

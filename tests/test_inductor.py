@@ -13,7 +13,7 @@ from gaitrip.measure.figures import FigureError, run_ngspice
 GEOMETRIES  = [Spiral(1, 10.0, 2.0, 140.0), Spiral(2, 5.0, 2.0, 56.0), Spiral(3, 4.0, 2.0, 44.0)]
 FREQUENCY   = 30e9
 
-# Default spiral by hand (d_in 140 um, d_out 160 um, d_avg 150 um, rho 0.0667)
+# Hand calculation of the default spiral (d_in 140 um, d_out 160 um, d_avg 150 um, rho 0.0667)
 # Wheeler: 2.25 mu0 150 um / (1 + 3.55 * 0.0667) = 424.12 pH / 1.2367
 WHEELER_H   = 342.95e-12
 # Centre line 150 um: 8 tan(22.5 deg) 150 = 497.06 um of coil, plus two 20 um
