@@ -8,7 +8,7 @@ CONFIGS := signoff/primitives.toml
 CELLS   := hbt_pair guard_ring spiral spiral2
 MODEL   := $(BUILD)/models/inductor2.spice
 
-.PHONY: all layout netlists models benches signoff test check-guard check-spiral doc clean $(CELLS)
+.PHONY: all layout netlists models benches signoff test check-guard check-coil check-spiral doc clean $(CELLS)
 
 all: signoff
 
@@ -56,10 +56,14 @@ signoff: layout benches
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
-	$(MAKE) --no-print-directory check-spiral
+	$(MAKE) --no-print-directory check-coil check-spiral
 
 check-guard: hbt_pair
 	$(PYTHON) -m gaitrip.checks.guard_ring $(BUILD)/gds/hbt_pair.gds --cell hbt_pair
+
+# The kit's LVS deck passes a coil whose underpass lost its vias
+check-coil: spiral spiral2
+	$(PYTHON) -m gaitrip.checks.coil $(BUILD)/gds/spiral.gds:spiral $(BUILD)/gds/spiral2.gds:spiral2
 
 # Stands in for spiral_q while signoff's pex refuses the spiral's extraction
 check-spiral: models spiral benches

@@ -247,6 +247,10 @@ the list below bear on later steps. The figures are the model's at 30 GHz and
   project's crossing, two turns of 5 µm give at least 570 pH at Q 9.3, under
   the ``spiral_q`` limit, so no two-turn coil is a tank candidate. The
   two-turn cell ``spiral2`` is signed off for its drawing only.
+* The kit's LVS deck extracted a two-turn coil whose TopVia2 had been removed
+  as the same ``inductor2``, so an open underpass passes LVS. The coil check
+  (``make check-coil``) and its ``[[fault]] underpass_vias_dropped`` were added
+  for it.
 * signoff's pex asks the project's extraction to hold half of the wiring
   capacitance that Magic finds in the whole layout. Magic counts the coil's
   metal (18.9 fF in ``spiral``), while the coil's capacitance is in the model,

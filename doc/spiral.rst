@@ -87,6 +87,16 @@ the series inductance against the modified Wheeler expression (K1 2.25, K2
 the centre line. The same file holds the Python model and the subcircuit's AC
 impedance in ngspice equal within 1 % in L and Q at three geometries.
 
+The kit's LVS deck knows the coil by its markers and takes the count of its
+TopMetal2 pieces as the turns, so a coil whose underpass lost its TopVia2 still
+extracts as the same ``inductor2``. ``make check-coil``
+(``gaitrip/checks/coil.py``) walks every coil inside its marker instead. The
+TopMetal2 and TopMetal1 pieces, joined through TopVia2, must form one path
+from the LA pin to the LB pin, with one TopMetal2 piece for each turn and one
+underpass fewer. The ``[[fault]] underpass_vias_dropped`` of
+``signoff/primitives.toml`` plants such a coil in ``spiral2`` and must make the
+check fail.
+
 3 Extraction
 ============
 

@@ -36,7 +36,8 @@ class Coil:
     number: int
     sizes: dict
     marker: db.Polygon
-    ports: dict                 # {"LA": (x, y) um outside the marker, "LB": ...}
+    ports: dict                 # {"LA": DPoint just outside the marker, "LB": ...}
+    pins: dict                  # {"LA": Point of the pin text, "LB": ...}
 
     def net(self, port):
         return f"coil{self.number}_{port}"
@@ -84,15 +85,15 @@ def find_coils(cell):
         if len(holding) != 1:
             raise ExtractionError(f"the device text at {position.to_dtype(layout.dbu)} lies in {len(holding)} IND markers")
         marker = holding[0]
-        ports = {}
+        ports, at = {}, {}
         for name, point in names:
             if name in ("LA", "LB") and marker.inside(point) and pins.interacting(db.Region(db.Box(point, point).enlarged(1))):
                 if name in ports:
                     raise ExtractionError(f"coil {len(coils) + 1} has two {name} pins")
-                ports[name] = outside(marker, point, layout.dbu)
+                ports[name], at[name] = outside(marker, point, layout.dbu), point
         if set(ports) != {"LA", "LB"}:
             raise ExtractionError(f"coil {len(coils) + 1} has pins {sorted(ports)}, not LA and LB")
-        coils.append(Coil(len(coils) + 1, found.groupdict(), marker, ports))
+        coils.append(Coil(len(coils) + 1, found.groupdict(), marker, ports, at))
     return coils
 
 

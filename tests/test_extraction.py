@@ -155,7 +155,7 @@ def test_missing_cell_fails(tmp_path):
 
 
 def case_coil():
-    return extraction.Coil(1, {"w": "10", "s": "2", "d": "140", "turns": "1"}, db.Polygon(), {})
+    return extraction.Coil(1, {"w": "10", "s": "2", "d": "140", "turns": "1"}, db.Polygon(), {}, {})
 
 
 def test_assemble_keeps_magic_elements():

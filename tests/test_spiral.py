@@ -11,14 +11,7 @@ import klayout.db as db
 import pytest
 
 from gaitrip.inductor import Spiral
-from gaitrip.primitives.spiral import Coil, SpiralCell
-
-TOPMETAL2       = (134, 0)
-TOPMETAL2_PIN   = (134, 2)
-TOPMETAL1       = (126, 0)
-TOPVIA2         = (133, 0)
-IND             = (27, 0)
-DBU             = 0.001
+from gaitrip.primitives.spiral import DBU, IND, TOPMETAL2, TOPMETAL2_PIN, Coil, SpiralCell
 
 GEOMETRIES = {1: Spiral(1, 10.0, 2.0, 140.0), 2: Spiral(2, 5.0, 2.0, 56.0),
               3: Spiral(3, 4.0, 2.0, 44.0), 4: Spiral(4, 4.0, 2.0, 44.0)}
@@ -28,68 +21,9 @@ def pieces(region):
     return [db.Region(polygon) for polygon in region.merged().each()]
 
 
-def holder(metal, pin):
-    found = [index for index, piece in enumerate(metal) if piece.interacting(pin).count()]
-    assert len(found) == 1
-    return found[0]
-
-
 # -----------------------------------------------------------------------------
-# Coil topology
+# Coil outline (its continuity is tests/test_coil_check.py's)
 # -----------------------------------------------------------------------------
-
-def links(coil):
-    """Each underpass with the TopMetal2 pieces it lands on and the via count at each landing."""
-    metal = pieces(coil.layers[TOPMETAL2])
-    vias = coil.layers.get(TOPVIA2, db.Region()).merged()
-    found = []
-    for strap in pieces(coil.layers.get(TOPMETAL1, db.Region())):
-        landed = vias.inside(strap)
-        ends = {index: landed.inside(piece).count() for index, piece in enumerate(metal)}
-        found.append({index: count for index, count in ends.items() if count})
-    return metal, found
-
-
-def chain(coil):
-    """Pieces met on the walk from the LA pin to its far end; TopMetal2 as ("M", i), TopMetal1 as ("U", j)."""
-    metal, found = links(coil)
-    neighbours = {("M", index): [] for index in range(len(metal))}
-    for number, ends in enumerate(found):
-        neighbours[("U", number)] = [("M", index) for index in ends]
-        for index in ends:
-            neighbours[("M", index)].append(("U", number))
-
-    pins = sorted(pieces(coil.layers[TOPMETAL2_PIN]), key=lambda pin: pin.bbox().center().x)
-    start, end = ("M", holder(metal, pins[0])), ("M", holder(metal, pins[1]))
-    path, previous = [start], None
-    while len(path) <= len(neighbours):
-        following = [node for node in neighbours[path[-1]] if node != previous]
-        if not following:
-            break
-        assert len(following) == 1, f"branch at {path[-1]}"
-        previous = path[-1]
-        path.append(following[0])
-    return path, end, neighbours
-
-
-@pytest.mark.parametrize("turns", sorted(GEOMETRIES))
-def test_coil_pieces_and_vias(turns):
-    spiral = GEOMETRIES[turns]
-    coil = Coil(spiral)
-    metal, found = links(coil)
-    assert len(metal) == turns
-    assert len(found) == turns - 1
-    for ends in found:
-        assert list(ends.values()) == [spiral.vias_per_side ** 2] * 2
-    assert coil.layers.get(TOPVIA2, db.Region()).merged().count() == 2 * (turns - 1) * spiral.vias_per_side ** 2
-
-
-@pytest.mark.parametrize("turns", sorted(GEOMETRIES))
-def test_coil_is_one_chain_from_la_to_lb(turns):
-    path, end, neighbours = chain(Coil(GEOMETRIES[turns]))
-    assert path[-1] == end
-    assert len(set(path)) == len(path) == len(neighbours)
-
 
 @pytest.mark.parametrize("turns", sorted(GEOMETRIES))
 def test_coil_extent_and_leads(turns):
