@@ -194,14 +194,20 @@ def assemble(text, top, ports, coils, substrate, pairs=()):
                       f".subckt {top} {' '.join(ports)}", *body, *instances, f".ends {top}", ""])
 
 
-def extract(gds, top, ports, out, folder):
-    folder = Path(folder)
+def flat_cell(gds, top):
+    """(layout, top cell flattened in place)."""
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(top)
     if cell is None:
         raise ExtractionError(f"{gds} holds no cell {top}")
     cell.flatten(True)
+    return layout, cell
+
+
+def extract(gds, top, ports, out, folder):
+    folder = Path(folder)
+    layout, cell = flat_cell(gds, top)
     coils = find_coils(cell)
     cut_out(layout, cell, coils)
     folder.mkdir(parents=True, exist_ok=True)

@@ -95,7 +95,7 @@ def drop_lb(layout, cell):
 
 
 @pytest.mark.parametrize("argument, message", [
-    ("{coil}:nokit_cell", "no cell nokit_cell"),
+    ("{coil}:nokit_cell", "holds no cell nokit_cell"),
     ("{missing}:coil",    "cannot open"),
     ("{text}:coil",       "not a GDS file"),
     ("{empty}:empty",     "holds no coil"),

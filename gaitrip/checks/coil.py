@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from ..extraction import ExtractionError, find_coils
+from ..extraction import ExtractionError, find_coils, flat_cell
 from ..primitives.spiral import TOPMETAL1, TOPMETAL2, TOPVIA2
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -111,13 +111,8 @@ def check(gds, cell_name):
                 raise CheckError(f"{gds} is not a GDS file")
     except OSError as error:
         raise CheckError(f"cannot open {gds}: {error.strerror}") from error
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"no cell {cell_name} in {gds}")
-    cell.flatten(True)
     try:
+        _, cell = flat_cell(gds, cell_name)
         coils = find_coils(cell)
     except ExtractionError as error:
         raise CheckError(str(error)) from error
