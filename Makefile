@@ -8,6 +8,12 @@ CONFIGS := signoff/primitives.toml
 CELLS   := hbt_pair guard_ring spiral spiral2
 MODEL   := $(BUILD)/models/inductor2.spice
 
+# Own checks, run after signoff on what it judged, or alone after a build
+COIL_CHECK   = $(PYTHON) -m gaitrip.checks.coil $(BUILD)/gds/spiral.gds:spiral $(BUILD)/gds/spiral2.gds:spiral2
+SPIRAL_CHECK = $(PYTHON) -m gaitrip.checks.spiral --bench $(BUILD)/benches/spiral.sp --include $(MODEL) \
+               --include $(BUILD)/extracted/spiral.spice --limits signoff/primitives.limits.toml \
+               --folder $(BUILD)/work/check_spiral
+
 .PHONY: all layout netlists models benches signoff test check-guard check-coil check-spiral doc clean $(CELLS)
 
 all: signoff
@@ -56,19 +62,19 @@ signoff: layout benches
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
-	$(MAKE) --no-print-directory check-coil check-spiral
+	$(COIL_CHECK)
+	$(SPIRAL_CHECK)
 
 check-guard: hbt_pair
 	$(PYTHON) -m gaitrip.checks.guard_ring $(BUILD)/gds/hbt_pair.gds --cell hbt_pair
 
 # The kit's LVS deck passes a coil whose underpass lost its vias
 check-coil: spiral spiral2
-	$(PYTHON) -m gaitrip.checks.coil $(BUILD)/gds/spiral.gds:spiral $(BUILD)/gds/spiral2.gds:spiral2
+	$(COIL_CHECK)
 
 # Stands in for spiral_q while signoff's pex refuses the spiral's extraction
 check-spiral: models spiral benches
-	$(PYTHON) -m gaitrip.checks.spiral --bench $(BUILD)/benches/spiral.sp --include $(MODEL) \
-	    --include $(BUILD)/extracted/spiral.spice --limits signoff/primitives.limits.toml --folder $(BUILD)/work/check_spiral
+	$(SPIRAL_CHECK)
 
 doc:
 	$(PYTHON) -m gaitrip.inductor --table doc/spiral_table.rst

@@ -167,7 +167,7 @@ def renamed(word, final):
 
 def assemble(text, top, ports, coils, substrate, pairs=()):
     """One .subckt with the schematic's ports: Magic's elements and a line for each coil."""
-    lines = [line for line in text.replace("\n+", " ").splitlines()]
+    lines = text.replace("\n+", " ").splitlines()
     header = [index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {top.lower()} ")]
     ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(header) != 1 or not ends:
@@ -212,7 +212,7 @@ def extract(gds, top, ports, out, folder):
     cut_out(layout, cell, coils)
     folder.mkdir(parents=True, exist_ok=True)
     flat = folder / f"{top}_cut.gds"
-    layout.write(str(flat), db.SaveLayoutOptions())
+    layout.write(str(flat))
     text, substrate, pairs = magic_netlist(flat.resolve(), top, folder / "magic")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(assemble(text, top, ports, coils, substrate, pairs))

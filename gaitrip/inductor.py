@@ -281,10 +281,9 @@ def source_commit():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Spiral model: SPICE subcircuit, figures and datasheet table")
+    parser = argparse.ArgumentParser(description="Spiral model: SPICE subcircuit and datasheet table")
     parser.add_argument("--subcircuit", type=Path, help="write the inductor2 subcircuit here")
     parser.add_argument("--table", type=Path, help="write the datasheet table here")
-    parser.add_argument("--geometry", nargs=4, metavar=("TURNS", "WIDTH", "SPACING", "INNER"), help="print L, R and Q of one spiral")
     arguments = parser.parse_args(argv)
     try:
         if arguments.subcircuit:
@@ -292,11 +291,6 @@ def main(argv=None):
             arguments.subcircuit.write_text(subcircuit())
         if arguments.table:
             arguments.table.write_text(table(source_commit()))
-        if arguments.geometry:
-            turns, width, spacing, inner = arguments.geometry
-            spiral = Spiral(int(turns), float(width), float(spacing), float(inner))
-            result = figures(spiral)
-            print(f"l_ph = {result.inductance_ph:.2f}\nr_ohm = {result.resistance:.4f}\nq = {result.q:.3f}")
     except GeometryError as error:
         print(f"inductor: {error}", file=sys.stderr)
         return 2

@@ -2,13 +2,14 @@
 # test_inductor.py         Spiral pi model, its subcircuit and hand numbers
 # -----------------------------------------------------------------------------
 
-import math
-
 import pytest
 
-from gaitrip import inductor
+from gaitrip import benches, inductor, templates
+from gaitrip.checks import spiral as check
+from gaitrip.checks.spiral import Corner
 from gaitrip.inductor import GeometryError, Spiral
 from gaitrip.measure.figures import FigureError, run_ngspice
+from gaitrip.primitives.spiral import SpiralCell
 
 GEOMETRIES  = [Spiral(1, 10.0, 2.0, 140.0), Spiral(2, 5.0, 2.0, 56.0), Spiral(3, 4.0, 2.0, 44.0)]
 FREQUENCY   = 30e9
@@ -20,36 +21,22 @@ WHEELER_H   = 342.95e-12
 # leads = 537.06 um, 53.71 sq at 0.011 ohm/sq
 HAND_OHMS   = 0.5908
 
-ECHO        = ['echo "l_ph = $&l_ph"', 'echo "q = $&q"']
-
-
 def within(value, reference, tolerance):
     return abs(value / reference - 1) <= tolerance
 
 
-def bench(folder, spiral, *, temperature=None, include=None, measures=ECHO):
-    """A deck that drives LA with 1 A at 30 GHz, LB and SUB grounded."""
+def bench(folder, spiral, *, temperature=inductor.TNOM, include=None, edit=None):
+    """The spiral bench on a cell holding one inductor2 of this geometry, edited where asked."""
     if include is None:
         include = folder / "inductor2.spice"
         include.write_text(inductor.subcircuit())
-    lines = ["* inductor2 subcircuit against the Python model", f".include {include}"]
-    if temperature is not None:
-        lines.append(f".temp {temperature:g}")
-    lines += [
-        "Iac     0    la   dc 0 ac 1",
-        f"Xdut    la   0    0    inductor2 w={spiral.width:g}u s={spiral.spacing:g}u "
-        f"d={spiral.inner:g}u nr_r={spiral.turns}",
-        ".control",
-        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-        "let z = v(la)",
-        f"let l_ph = imag(z) / (2 * {math.pi!r} * {FREQUENCY:g}) * 1e12",
-        "let q = imag(z) / real(z)",
-        *measures,
-        ".endc",
-        ".end",
-    ]
+    cell = folder / "spiral.spice"
+    cell.write_text(SpiralCell(spiral).schematic())
+    text = templates.render("benches/spiral.sp.j2", **benches.SPIRAL)
+    source = folder / "bench.sp"
+    source.write_text(edit(text) if edit else text)
     deck = folder / "spiral.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text(check.deck(source, [include, cell], Corner("run", temperature)))
     return deck
 
 
@@ -60,9 +47,10 @@ def bench(folder, spiral, *, temperature=None, include=None, measures=ECHO):
 @pytest.mark.parametrize("spiral, temperature", [(spiral, None) for spiral in GEOMETRIES] + [(GEOMETRIES[1], 85)],
                          ids=["default", "two_turns", "three_turns", "two_turns_85c"])
 def test_subcircuit_matches_model(tmp_path, spiral, temperature):
+    temperature = inductor.TNOM if temperature is None else temperature
     figures = run_ngspice(bench(tmp_path, spiral, temperature=temperature), cwd=tmp_path,
                           names=["l_ph", "q"], timeout_s=60)
-    model = inductor.figures(spiral, FREQUENCY, inductor.TNOM if temperature is None else temperature)
+    model = inductor.figures(spiral, FREQUENCY, temperature)
     assert figures["l_ph"] == pytest.approx(model.inductance_ph, rel=0.01)
     assert figures["q"] == pytest.approx(model.q, rel=0.01)
 
@@ -120,15 +108,15 @@ def test_minimum_width_and_spacing_are_accepted():
 # -----------------------------------------------------------------------------
 
 def test_deck_without_q_fails(tmp_path):
-    deck = bench(tmp_path, Spiral(), measures=ECHO[:1])
+    deck = bench(tmp_path, Spiral(), edit=lambda text: text.replace('echo "q = $&q"\n', ""))
     with pytest.raises(FigureError, match="q not found"):
         run_ngspice(deck, cwd=tmp_path, names=["l_ph", "q"], timeout_s=60)
 
 
 def test_nan_q_fails(tmp_path):
     # ngspice refuses a division by zero, so the NaN is made as ln(0) - ln(0)
-    nan = ["let void = ln(0 * real(z))", "let q = void - void", *ECHO]
-    deck = bench(tmp_path, Spiral(), measures=nan)
+    nan = 'let void = ln(0 * real(z))\nlet q = void - void\necho "q = $&q"\n'
+    deck = bench(tmp_path, Spiral(), edit=lambda text: text.replace('echo "q = $&q"\n', nan))
     with pytest.raises(FigureError, match="not a finite number"):
         run_ngspice(deck, cwd=tmp_path, names=["l_ph", "q"], timeout_s=60)
 

@@ -10,9 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import inductor, magic, templates
-from .guard_ring import GuardRing, snap
-
-PORTS = ("LA", "LB", "VSS")
+from .guard_ring import GRID, GuardRing, snap
 
 # GDS layers of the kit
 TOPMETAL2       = (134, 0)
@@ -146,7 +144,7 @@ class Coil:
         No grid point lies exactly w or s away across a 45 degree gap, so each
         width and gap is rounded up and the turns open out by a few nm.
         """
-        across = lambda length: math.ceil(round(length * math.sqrt(2) / 0.005, 6)) * 0.005
+        across = lambda length: math.ceil(round(length * math.sqrt(2) / GRID, 6)) * GRID
         near = snap(snap(self.spiral.inner / 2) * (1 + inductor.TAN))
         edges = []
         for _ in range(self.spiral.turns):
