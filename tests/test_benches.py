@@ -2,11 +2,16 @@
 # test_benches.py          Tests of the mirror bench's arithmetic
 # -----------------------------------------------------------------------------
 
+import re
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from gaitrip import benches, templates
 from gaitrip.measure.figures import FigureError, run_ngspice
 
+ROOT = Path(__file__).resolve().parent.parent
 OUTPUTS = [port for port, _ in benches.MIRROR["outputs"]]
 RATIOS = dict(benches.MIRROR["outputs"])
 REFERENCE = benches.MIRROR["reference_a"]
@@ -69,3 +74,19 @@ def test_second_level_is_read_at_200mv(tmp_path):
 def test_missing_cell_fails(tmp_path):
     with pytest.raises(FigureError):
         run_bench(tmp_path, "* no mirror_array here")
+
+
+def seconds(word):
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
+
+
+def test_post_window_is_the_end_of_the_ppf_run():
+    configuration = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    post = next(bench["post"] for bench in configuration["bench"] if bench["name"] == "ppf")
+    start = float(re.search(r"--start (\S+)", post)[1])
+    stop = float(re.search(r"--stop (\S+)", post)[1])
+
+    assert start == pytest.approx(seconds(benches.PPF["start"]))
+    assert stop == pytest.approx(seconds(benches.PPF["stop"]))
+    assert (stop - start) * benches.PPF["fin"] == pytest.approx(round((stop - start) * benches.PPF["fin"]))
