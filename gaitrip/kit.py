@@ -104,3 +104,15 @@ def shapes(gds, cell, layer, datatype=0):
 def npn13g2(emitters, folder):
     """One npn13G2 with the given number of emitters (Nx), from the kit's PCell."""
     return export_pcell("npn13G2", {"Nx": emitters}, f"gaitrip_npn13g2_nx{emitters}", folder)
+
+
+def rppd(width, length, folder):
+    """One straight rppd resistor (b = 0), w and l in um."""
+    name = f"gaitrip_rppd_w{width:g}_l{length:g}".replace(".", "p")
+    return export_pcell("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0}, name, folder)
+
+
+def cmim(width, length, folder):
+    """One cmim capacitor, w and l in um."""
+    name = f"gaitrip_cmim_w{width:g}_l{length:g}".replace(".", "p")
+    return export_pcell("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"}, name, folder)

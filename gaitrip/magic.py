@@ -47,9 +47,10 @@ class Script:
     def label(self, text, layer, box):
         self.lines += [f"box values {box_words(box)}", f"label {text} FreeSans 0.1um 0 0 0 c {layer}"]
 
-    def place(self, cell, instance, x, y):
-        """An instance whose origin lands on (x, y) um."""
-        self.lines += ["box values 0 0 0 0", f"getcell {cell} child 0 0 parent {um(x)} {um(y)}", f"identify {instance}"]
+    def place(self, cell, instance, x, y, orientation="0"):
+        """An instance whose origin lands on (x, y) um, in Magic's orientation ('h' mirrors x, 'v' mirrors y)."""
+        self.lines += ["box values 0 0 0 0", f"getcell {cell} {orientation} child 0 0 parent {um(x)} {um(y)}",
+                       f"identify {instance}"]
 
     def write(self, cell, gds):
         self.lines += [f"load {cell}", "select top cell", f"save {cell}", f"gds write {tcl_word(gds)}", "quit -noprompt"]
