@@ -12,6 +12,7 @@ The table below lists the cells built so far. Every other cell, row and study is
 | guard_ring | gaitrip/primitives/guard_ring.py | closed p+ substrate ring (Activ, pSD, Cont, Metal1) tied to VSS |
 | spiral | gaitrip/primitives/spiral.py | tank spiral: one octagonal TopMetal2 turn, 10 µm wide, 140 µm inside, in a substrate ring |
 | spiral2 | gaitrip/primitives/spiral.py | two-turn spiral with a TopMetal1 underpass, 5 µm wide, 56 µm inside, in a substrate ring |
+| ppf_array | gaitrip/primitives/ppf_array.py | single-stage RC-CR polyphase filter for 10 GHz, four rppd and cmim sections in a 2 x 2 common-centroid array, with its input coupling and output bias, inside a guard ring |
 
 The pair's ports are given in the table below.
 
@@ -21,6 +22,15 @@ The pair's ports are given in the table below.
 | B1, B2 | bases of the two halves (Metal3) |
 | E | common emitter (Metal3) |
 | VSS | guard ring and substrate (Metal1) |
+
+The filter's ports are given in the table below. Its sections are 250 Ω and 63.6 fF (pole at 10 GHz), sized by the generator from R and the pole with the kit's typical model terms. The coupling capacitors are 20 x 20 µm (603 fF) and the bias resistors 1.1 kΩ. Every section capacitor has its top plate on its output. The four sections are one drawing mirrored into the corners of the array, so that the outputs have the same wiring, and a TopMetal1 cross on BIAS screens them from each other.
+
+| Port | Description |
+|---|---|
+| INP, INN | 10 GHz differential input, on the bottom plates of the coupling capacitors (Metal5) |
+| P0, P90, P180, P270 | the four phases, P90 leading P0 (TopMetal1) |
+| BIAS | DC level of the outputs, fed from outside (Metal5) |
+| VSS | guard ring, substrate and resistor bulk (Metal1) |
 
 The spirals' ports are LA and LB (TopMetal2 lead stubs) and VSS (the substrate ring, Metal1). Their model, extraction and figures are described in `doc/spiral.rst`.
 
