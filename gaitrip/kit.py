@@ -104,3 +104,9 @@ def shapes(gds, cell, layer, datatype=0):
 def npn13g2(emitters, folder):
     """One npn13G2 with the given number of emitters (Nx), from the kit's PCell."""
     return export_pcell("npn13G2", {"Nx": emitters}, f"gaitrip_npn13g2_nx{emitters}", folder)
+
+
+def nmos(width, length, fingers, folder):
+    """One sg13_lv_nmos of total width and length in um, from the kit's PCell."""
+    tag = f"w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")
+    return export_pcell("nmos", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}, f"gaitrip_nmos_{tag}", folder)
