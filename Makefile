@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 BUILD   := build
 CONFIGS := signoff/primitives.toml
-CELLS   := hbt_pair guard_ring spiral spiral2
+CELLS   := hbt_pair guard_ring spiral spiral2 mirror_array
 MODEL   := $(BUILD)/models/inductor2.spice
 
 # Own checks, run after signoff on what it judged, or alone after a build
@@ -34,6 +34,10 @@ hbt_pair:
 guard_ring:
 	$(PYTHON) -m gaitrip.primitives.guard_ring --folder $(BUILD)/work/guard_ring \
 	    --gds $(BUILD)/gds/guard_ring.gds --schematic $(BUILD)/netlists/guard_ring.spice
+
+mirror_array:
+	$(PYTHON) -m gaitrip.primitives.mirror_array --folder $(BUILD)/work/mirror_array \
+	    --gds $(BUILD)/gds/mirror_array.gds --schematic $(BUILD)/netlists/mirror_array.spice
 
 # The kit has no inductor model and Magic extracts no inductor, so the spiral
 # carries the project's model and the project's extraction.

@@ -1,0 +1,12 @@
+* {{ name }}: sg13_lv_nmos bias mirror, one diode-connected reference unit
+* rendered from templates/mirror_array.spice.j2 by gaitrip/primitives/mirror_array.py
+
+.subckt {{ name }} {{ ports | join(" ") }}
+XMREF {{ reference }} {{ reference }} {{ ground }} {{ ground }} sg13_lv_nmos w={{ width }} l={{ length }} ng={{ fingers }}
+{% for output, index in units %}
+XM{{ output }}_{{ index }} {{ output }} {{ reference }} {{ ground }} {{ ground }} sg13_lv_nmos w={{ width }} l={{ length }} ng={{ fingers }}
+{% endfor %}
+{% for index in range(dummies) %}
+XMDUMMY_{{ index }} {{ ground }} {{ ground }} {{ ground }} {{ ground }} sg13_lv_nmos w={{ width }} l={{ length }} ng={{ fingers }}
+{% endfor %}
+.ends
