@@ -12,6 +12,7 @@ The table below lists the cells built so far. Every other cell, row and study is
 | guard_ring | gaitrip/primitives/guard_ring.py | closed p+ substrate ring (Activ, pSD, Cont, Metal1) tied to VSS |
 | spiral | gaitrip/primitives/spiral.py | tank spiral: one octagonal TopMetal2 turn, 10 µm wide, 140 µm inside, in a substrate ring |
 | spiral2 | gaitrip/primitives/spiral.py | two-turn spiral with a TopMetal1 underpass, 5 µm wide, 56 µm inside, in a substrate ring |
+| mirror_array | gaitrip/primitives/mirror_array.py | sg13_lv_nmos bias mirror, 63 units of 40/2 µm (4 fingers) in 7 rows around a diode-connected reference, inside a guard ring |
 
 The pair's ports are given in the table below.
 
@@ -21,6 +22,16 @@ The pair's ports are given in the table below.
 | B1, B2 | bases of the two halves (Metal3) |
 | E | common emitter (Metal3) |
 | VSS | guard ring and substrate (Metal1) |
+
+The mirror array carries 50 µA per unit. Its reference is the central unit, and every output's units are placed in pairs that are point-symmetric about it, so that each output's centroid is on the centre (the two outputs of five units are off it by a fifth of a unit pitch). Each row ends in a shorted dummy on VSS. The dummies are left out of the schematic, because signoff's LVS matches the cell with and without them. Every row's source rail lies on a substrate tie, since the kit's LU.b rule wants a tie within 20 µm of every device and the ring alone is further than that from the middle rows. The mirror's ports are given in the table below.
+
+| Port | Units | Description |
+|---|---|---|
+| IBIAS | 1 | reference current in, and every gate (Metal2) |
+| CROSS1, CROSS2 | 10 each | output drains (Metal2) |
+| COUPLING1, COUPLING2 | 5 each | output drains (Metal2) |
+| LIMITER1, LIMITER2 | 16 each | output drains (Metal2) |
+| VSS | | sources, guard ring and substrate (Metal1) |
 
 The spirals' ports are LA and LB (TopMetal2 lead stubs) and VSS (the substrate ring, Metal1). Their model, extraction and figures are described in `doc/spiral.rst`.
 
