@@ -7,14 +7,14 @@ import math
 from pathlib import Path
 
 from . import inductor, templates
+from .primitives import mirror_array
 
 # Bench settings
 PAIR = {"cell": "hbt_pair", "base_v": 0.9, "loop_gain": 1e6, "tail_a": 0.5e-3}
 SPIRAL = {"cell": "spiral", "frequency": inductor.FREQUENCY, "pi": math.pi}
 
 # The mirror's outputs, in port order, with their ratios to the 50 uA reference
-MIRROR = {"cell": "mirror_array", "reference_a": 50e-6,
-          "outputs": [("CROSS1", 10), ("CROSS2", 10), ("COUPLING1", 5), ("COUPLING2", 5), ("LIMITER1", 16), ("LIMITER2", 16)],
+MIRROR = {"cell": "mirror_array", "reference_a": 50e-6, "outputs": list(mirror_array.OUTPUTS),
           "levels": [(0.3, ""), (0.2, "_200mv")]}
 
 # Settle for five input coupling time constants, then watch 20 input periods

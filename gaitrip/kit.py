@@ -106,6 +106,12 @@ def npn13g2(emitters, folder):
     return export_pcell("npn13G2", {"Nx": emitters}, f"gaitrip_npn13g2_nx{emitters}", folder)
 
 
+def nmos(width, length, fingers, folder):
+    """One sg13_lv_nmos of total width and length in um, from the kit's PCell."""
+    tag = f"w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")
+    return export_pcell("nmos", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}, f"gaitrip_nmos_{tag}", folder)
+
+
 def rppd(width, length, folder):
     """One straight rppd resistor (b = 0), w and l in um."""
     name = f"gaitrip_rppd_w{width:g}_l{length:g}".replace(".", "p")
