@@ -22,13 +22,15 @@ feasibility study with the kit's HBT corner models followed and changed the
 plan again. The band bank and its calibration, which came out of that study,
 were then reviewed once more by one reviewer. No requirement was eased.
 
-The project is at step 2 of the order of work, so most of the tests named in
+The project is at step 3 of the order of work, so most of the tests named in
 this document do not exist yet. Step 1 added the guard ring layout check
 (``gaitrip/checks/guard_ring.py``, run by ``make check-guard``), which the
 ``[[fault]] guard_ring_removed`` in ``signoff/primitives.toml`` must make fail.
 It covers none of the findings below. Step 2 added the spiral, its pi model
 and the project's extraction, which cover R5 and the model part of R6 as
-Section 1.4 describes. The steps of the order of work ("gaitrip: 30 GHz
+Section 1.4 describes. Step 3 added the mirror array and the polyphase filter
+with their benches, which cover the filter's part of R3 as Section 1.5
+describes. The steps of the order of work ("gaitrip: 30 GHz
 Quadrature Injection-Locked Tripler on SG13G2", Section 11) are listed in the
 table below, and every finding names the step that adds its covering test.
 
@@ -85,7 +87,7 @@ The findings of the first review are listed in the table below.
      - high
      - ωRC of 1.22 at slow and 0.80 at fast splits the PPF outputs by about ±1.8 dB, which an exponential injector turns into 8 to 30° of I/Q error off the lock centre.
      - The limiter of R1 removes the amplitude dependence. The sizing code computes the I3 imbalance per corner.
-     - Row ``iq_error`` at three corners. Primitive row ``ppf_balance``.
+     - Row ``iq_error`` at three corners. Primitive row ``ppf_balance``, measured by bench ``ppf`` on the extracted filter at three corners (Section 1.5).
      - 3, 4, 6
    * - R4
      - high
@@ -261,6 +263,41 @@ the list below bear on later steps. The figures are the model's at 30 GHz and
 The hand-calculation tests of the model cover R5, and the subcircuit test
 covers the model part of R6, as the table of Section 1.1 names. The rest of
 R6 needs the tripler (step 4).
+
+1.5 Mirror array and polyphase filter
+=====================================
+
+Step 3 built the NMOS mirror array and the RC-CR polyphase filter, each with
+its bench, and signed both off alone. The figures below come from ``make``
+(``signoff run signoff/primitives.toml``) at commit 25e4f99, on the netlists
+that Magic extracted from the layouts. The cells are described in
+``doc/mirror_array.rst`` and ``doc/ppf_array.rst``.
+
+The filter's part of R3 is covered by that run. The ``ppf`` bench loads each
+output pair with the planned limiter input (an npn13G2 pair of Nx = 4 on a
+0.8 mA tail) and measured the amplitude balance of the ``ppf_balance`` row as
+0.07 dB at tt, 1.64 dB at slow and 1.60 dB at fast, against the ±1.7 to
+±1.8 dB that the review computed. The phase error of the ``ppf_phase`` row
+was 0.09°, 0.06° and 0.15°. The rest of R3, the I3 imbalance that the split
+leaves after the limiter and the I/Q error of the ring, needs the tripler
+(steps 4 and 6). The points in the list below bear on later steps.
+
+* The highpass output over the lowpass output is exactly jωRC while the four
+  outputs carry equal loads, so the corners split the amplitudes and never the
+  phases, and the limiter's input capacitance does not matter. Only unequal
+  loads make phase error. One extra femtofarad on one output costs about
+  0.16° at tt. The fault ``ppf_output_routed_long`` (120 µm of Metal2 on P0)
+  read 1.64° to 2.25° and must fail ``ppf_phase``.
+* The smallest differential drive that the limiter sees is 188 mV-pk at slow.
+* The mirror's units run in weak inversion. At 0.3 V the largest error is
+  0.81 % (fast), but at 0.2 V every output is 4.9 to 5.5 % short of its
+  current. The sizing of step 4 must take this into account at the tail
+  voltages that it prints, and the slow_cold crossing (step 7) was not run.
+* The kit's LU.b rule wants a substrate tie within 20 µm of every NMOS, so the
+  mirror's rows carry their own ties inside the guard ring.
+* signoff notes that the ``ppf`` deck holds kit devices that are in no layout
+  (the four npn13G2 of the limiter load). They stay in the bench until the
+  limiter is drawn in step 4.
 
 ------------------------------------------
 2 Cases from the second review of the plan

@@ -7,14 +7,16 @@ import math
 from pathlib import Path
 
 from . import inductor, templates
-from .primitives import mirror_array
 
 # Bench settings
 PAIR = {"cell": "hbt_pair", "base_v": 0.9, "loop_gain": 1e6, "tail_a": 0.5e-3}
 SPIRAL = {"cell": "spiral", "frequency": inductor.FREQUENCY, "pi": math.pi}
 
-# The mirror's outputs, in port order, with their ratios to the 50 uA reference
-MIRROR = {"cell": "mirror_array", "reference_a": 50e-6, "outputs": list(mirror_array.OUTPUTS),
+# Tail currents of the tripler's budget, in the mirror's port order. They are
+# kept apart from the cell's own ratios, so that a wrong ratio in the cell fails.
+MIRROR = {"cell": "mirror_array", "reference_a": 50e-6,
+          "outputs": [("CROSS1", 0.5e-3), ("CROSS2", 0.5e-3), ("COUPLING1", 0.25e-3), ("COUPLING2", 0.25e-3),
+                      ("LIMITER1", 0.8e-3), ("LIMITER2", 0.8e-3)],
           "levels": [(0.3, ""), (0.2, "_200mv")]}
 
 # Settle for five input coupling time constants, then watch 20 input periods

@@ -10,11 +10,12 @@ import pytest
 
 from gaitrip import benches, templates
 from gaitrip.measure.figures import FigureError, run_ngspice
+from gaitrip.primitives.mirror_array import MirrorArray
+from gaitrip.primitives.ppf_array import PORTS as PPF_PORTS
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUTS = [port for port, _ in benches.MIRROR["outputs"]]
-RATIOS = dict(benches.MIRROR["outputs"])
-REFERENCE = benches.MIRROR["reference_a"]
+CURRENTS = dict(benches.MIRROR["outputs"])
 
 
 def stand_in(errors_300mv, errors_200mv=None):
@@ -22,7 +23,7 @@ def stand_in(errors_300mv, errors_200mv=None):
     errors_200mv = errors_200mv or errors_300mv
     lines = [f".subckt mirror_array IBIAS {' '.join(OUTPUTS)} VSS", "Rref IBIAS VSS 6k"]
     for port in OUTPUTS:
-        nominal = RATIOS[port] * REFERENCE
+        nominal = CURRENTS[port]
         high, low = (1 + errors_300mv.get(port, 0) / 100) * nominal, (1 + errors_200mv.get(port, 0) / 100) * nominal
         # Current that follows the output voltage linearly between the two levels
         slope = (high - low) / 0.1
@@ -90,3 +91,20 @@ def test_post_window_is_the_end_of_the_ppf_run():
     assert start == pytest.approx(seconds(benches.PPF["start"]))
     assert stop == pytest.approx(seconds(benches.PPF["stop"]))
     assert (stop - start) * benches.PPF["fin"] == pytest.approx(round((stop - start) * benches.PPF["fin"]))
+
+
+def test_mirror_bench_follows_the_cell_ports_and_ratios():
+    cell = MirrorArray()
+    ratios = dict(cell.outputs)
+
+    assert ["IBIAS", *OUTPUTS, "VSS"] == cell.ports
+    for port, current in benches.MIRROR["outputs"]:
+        assert current == pytest.approx(ratios[port] * benches.MIRROR["reference_a"])
+
+
+def test_ppf_bench_wires_the_cell_ports_in_order():
+    deck = templates.render("benches/ppf.sp.j2", **benches.PPF)
+    instance = next(line.split() for line in deck.splitlines() if line.startswith("Xdut"))
+
+    assert instance[-1] == "ppf_array"
+    assert [node.upper() for node in instance[1:-1]] == list(PPF_PORTS)

@@ -6,22 +6,22 @@
 Vdd     vdd  0    {vdd}
 Vss     vss  0    0
 Ibias   vdd  ibias {{ reference_a }}
-{% for port, units in outputs %}
+{% for port, current in outputs %}
 V{{ port | lower }}  {{ port | lower }}  0    {vout}
 {% endfor %}
 
 Xdut    ibias {{ outputs | map(attribute=0) | map('lower') | join(' ') }} vss  {{ cell }}
 
-* Error of each output against its ratio, then the worst magnitude
+* Error of each output against its share of the budget, then the worst magnitude
 .control
 {% for level, suffix in levels %}
 alterparam vout={{ level }}
 reset
 op
 let worst = 0
-{% for port, units in outputs %}
+{% for port, current in outputs %}
 {% set name = (port | lower) ~ suffix ~ "_pct" %}
-let {{ name }} = (-i(V{{ port | lower }}) / ({{ units }} * {{ reference_a }}) - 1) * 100
+let {{ name }} = (-i(V{{ port | lower }}) / {{ current }} - 1) * 100
 echo "{{ name }} = $&{{ name }}"
 if abs({{ name }}) > worst
   let worst = abs({{ name }})

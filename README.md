@@ -43,7 +43,7 @@ The filter's ports are given in the table below. Its sections are 250 Ω and 63.
 | BIAS | DC level of the outputs, fed from outside (Metal5) |
 | VSS | guard ring, substrate and resistor bulk (Metal1) |
 
-The spirals' ports are LA and LB (TopMetal2 lead stubs) and VSS (the substrate ring, Metal1). Their model, extraction and figures are described in `doc/spiral.rst`.
+The spirals' ports are LA and LB (TopMetal2 lead stubs) and VSS (the substrate ring, Metal1). Their model, extraction and figures are described in `doc/spiral.rst`. The mirror's and the filter's benches and measured figures are in `doc/mirror_array.rst` and `doc/ppf_array.rst`.
 
 ## 2 Use
 
@@ -52,7 +52,7 @@ Two commands do all of the set-up on a machine that has the tools of Section 3:
     make          # builds every layout, netlist and bench deck from source, then runs signoff on each configuration
     make test     # runs the project's own tests
 
-`make check-guard` runs the project's guard-ring check on the built pair, `make check-coil` checks that every coil of the spirals is one path from LA to LB (the kit's LVS deck does not see an underpass without its vias), and `make check-spiral` runs the spiral bench on the project's extraction of the spiral at every corner (it stands in for a row that signoff cannot run, see Section 4). `make doc` writes the spiral's table of figures, `doc/spiral_table.rst`, from the model. Everything that is built goes under `build/`, with one run folder for each cell in `build/work/`. Nothing of the kit is copied into the repository. The npn13G2 is written from the kit's KLayout PCell into `build/` and read into Magic with `gds readonly true`. The spiral's coil is drawn by the project's KLayout Python, because it needs the IND pin and text layers, and is read into Magic the same way. The kit has no inductor model, so `make models` renders the project's `inductor2` subcircuit into `build/models/`.
+`make check-guard` runs the project's guard-ring check on the built pair, `make check-coil` checks that every coil of the spirals is one path from LA to LB (the kit's LVS deck does not see an underpass without its vias), and `make check-spiral` runs the spiral bench on the project's extraction of the spiral at every corner (it stands in for a row that signoff cannot run, see Section 4). `make doc` writes the spiral's table of figures, `doc/spiral_table.rst`, from the model. Everything that is built goes under `build/`, with one run folder for each cell in `build/work/`. Nothing of the kit is copied into the repository. The npn13G2, sg13_lv_nmos, rppd and cap_cmim devices are written from the kit's KLayout PCells into `build/` and read into Magic with `gds readonly true`. The spiral's coil is drawn by the project's KLayout Python, because it needs the IND pin and text layers, and is read into Magic the same way. The kit has no inductor model, so `make models` renders the project's `inductor2` subcircuit into `build/models/`.
 
 ## 3 Tools
 
