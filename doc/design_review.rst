@@ -286,8 +286,9 @@ leaves after the limiter and the I/Q error of the ring, needs the tripler
   outputs carry equal loads, so the corners split the amplitudes and never the
   phases, and the limiter's input capacitance does not matter. Only unequal
   loads make phase error. One extra femtofarad on one output costs about
-  0.16° at tt. The fault ``ppf_output_routed_long`` (120 µm of Metal2 on P0)
-  read 1.64° to 2.25° and must fail ``ppf_phase``.
+  0.16° at tt in the schematic. The fault ``ppf_output_routed_long`` (120 µm
+  of Metal2 on P0) read 1.64° to 2.25° with ``signoff sim`` on a patched copy
+  of commit 9223f23, and it must fail ``ppf_phase``.
 * The smallest differential drive that the limiter sees is 188 mV-pk at slow.
 * The mirror's units run in weak inversion. At 0.3 V the largest error is
   0.81 % (fast), but at 0.2 V every output is 4.9 to 5.5 % short of its

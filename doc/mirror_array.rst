@@ -94,7 +94,8 @@ that it prints. The slow_cold crossing was not run.
 
 The fault ``mirror_ratio_wrong`` moves one LIMITER1 unit to COUPLING1 in the
 generator and must fail ``mirror_ratio``. It read 20.1 %, 19.2 % and 21.0 %
-at tt, slow and fast when it was tried with ``signoff sim``. The bench's
+at tt, slow and fast with ``signoff sim`` on a patched copy of the sources of
+commit 9223f23. The bench's
 currents are kept in ``gaitrip/benches.py``, apart from the cell's ratios, so
 that such a fault is not carried into the bench. The worst-magnitude
 arithmetic of the bench is tested on an array of ideal sinks in

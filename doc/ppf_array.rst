@@ -114,11 +114,11 @@ On the extracted netlist each output carries 3.217 fF of wiring, equal to the
 last digit. An extra capacitance on one output alone costs about 0.16° per fF
 in the schematic at tt, so the 1° limit allows about 6 fF of asymmetry. The
 fault ``ppf_output_routed_long`` adds 120 µm of Metal2 to P0 alone and must
-fail ``ppf_phase``. It read 1.95°, 1.64° and 2.25° at tt, slow and fast when
-it was tried with ``signoff sim``.
+fail ``ppf_phase``. It read 1.95°, 1.64° and 2.25° at tt, slow and fast with
+``signoff sim`` on a patched copy of the sources of commit 9223f23.
 
 The phase of I against the input is compared with a hand calculation of the
 network in ``tests/test_ppf_bench.py``, unloaded at the typical corner. The
-schematic gives −38.43° and the hand calculation −38.33°, and the test holds
-them within 1°. A doubled RC or a swapped output would move the figure by more
+schematic gave −38.43° and the hand calculation −38.33° when the test ran at
+commit 9223f23, and the test holds them within 1°. A doubled RC or a swapped output would move the figure by more
 than 10°.

@@ -83,3 +83,15 @@ def run(script, folder, name="layout"):
     if result.returncode != 0 or trouble:
         raise MagicError(f"Magic failed on {path}: {trouble[0].strip() if trouble else 'exit ' + str(result.returncode)}")
     return log
+
+
+def write_cell(name, draw, folder, gds, readonly=()):
+    """Read the given GDS files as they are, draw the cell and write its GDS. Returns what draw returns."""
+    script = Script()
+    for path in sorted({Path(path).resolve() for path in readonly}):
+        script.read_readonly(path)
+    script.new_cell(name)
+    drawn = draw(script)
+    script.write(name, Path(gds).resolve())
+    run(script, folder, name)
+    return drawn

@@ -88,12 +88,12 @@ def build(folder, gds, schematic):
     from .. import magic, templates
 
     ring = default()
-    script = magic.Script()
-    script.new_cell("guard_ring")
-    ring.draw(script)
-    ring.label(script)
-    script.write("guard_ring", Path(gds).resolve())
-    magic.run(script, folder, "guard_ring")
+
+    def draw(script):
+        ring.draw(script)
+        ring.label(script)
+
+    magic.write_cell("guard_ring", draw, folder, gds)
     Path(schematic).write_text(templates.render("guard_ring.spice.j2", name="guard_ring"))
     return ring
 

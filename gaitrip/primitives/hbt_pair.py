@@ -120,12 +120,7 @@ class HbtPair:
     def build(self, folder, gds, schematic):
         folder = Path(folder)
         device = kit.npn13g2(self.emitters, folder / "kit")
-        script = magic.Script()
-        script.read_readonly(device.gds.resolve())
-        script.new_cell(self.name)
-        ring = self.layout(device, script)
-        script.write(self.name, Path(gds).resolve())
-        magic.run(script, folder / "magic", self.name)
+        ring = magic.write_cell(self.name, lambda script: self.layout(device, script), folder / "magic", gds, [device.gds])
         Path(schematic).write_text(self.schematic())
         return ring
 

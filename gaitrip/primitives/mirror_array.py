@@ -215,12 +215,7 @@ class MirrorArray:
     def build(self, folder, gds, schematic):
         folder = Path(folder)
         device = kit.nmos(self.width, self.length, self.fingers, folder / "kit")
-        script = magic.Script()
-        script.read_readonly(device.gds.resolve())
-        script.new_cell(self.name)
-        plan = self.layout(device, script)
-        script.write(self.name, Path(gds).resolve())
-        magic.run(script, folder / "magic", self.name)
+        plan = magic.write_cell(self.name, lambda script: self.layout(device, script), folder / "magic", gds, [device.gds])
         Path(schematic).write_text(self.schematic())
         return plan
 

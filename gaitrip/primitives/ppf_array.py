@@ -365,17 +365,16 @@ class PpfArray:
     def build(self, folder, gds, schematic):
         folder = Path(folder)
         devices = self.devices(folder / "kit")
-        script = magic.Script()
-        for path in sorted({device.gds.resolve() for device in devices.values()}):
-            script.read_readonly(path)
-        script.new_cell(self.name)
-        drawing = Drawing()
-        ring = self.layout(devices, drawing)
-        drawing.write(script)
-        ring.draw(script)
-        ring.label(script)
-        script.write(self.name, Path(gds).resolve())
-        magic.run(script, folder / "magic", self.name)
+
+        def draw(script):
+            drawing = Drawing()
+            ring = self.layout(devices, drawing)
+            drawing.write(script)
+            ring.draw(script)
+            ring.label(script)
+            return ring
+
+        ring = magic.write_cell(self.name, draw, folder / "magic", gds, [device.gds for device in devices.values()])
         Path(schematic).write_text(self.schematic())
         return ring
 

@@ -257,12 +257,7 @@ class SpiralCell:
         folder = Path(folder)
         coil = Coil(self.spiral)
         coil_gds = coil.write(folder / "coil" / f"{self.coil_name}.gds", self.coil_name)
-        script = magic.Script()
-        script.read_readonly(coil_gds.resolve())
-        script.new_cell(self.name)
-        self.layout(coil, script)
-        script.write(self.name, Path(gds).resolve())
-        magic.run(script, folder / "magic", self.name)
+        magic.write_cell(self.name, lambda script: self.layout(coil, script), folder / "magic", gds, [coil_gds])
         Path(schematic).write_text(self.schematic())
         return coil
 
