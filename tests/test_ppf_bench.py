@@ -31,7 +31,7 @@ def hand_calculation(resistance, capacitance, coupling, bias):
     return node_a / (1 + s * resistance * capacitance)
 
 
-def deck(cell):
+def deck(cell, extra=""):
     lines = ["* ppf hand check, typical, unloaded",
              f".lib {MODELS}/models/cornerRES.lib res_typ",
              f".lib {MODELS}/models/cornerCAP.lib cap_typ",
@@ -41,6 +41,7 @@ def deck(cell):
              f"Vinn inn 0 sin(0 {-VINJ / 2} {FREQUENCY})",
              "Vbias bias 0 1.0",
              "Vss vss 0 0",
+             extra,
              "Xdut inp inn p0 p90 p180 p270 bias vss ppf_array",
              ".control",
              f"tran {benches.PPF['step']} {benches.PPF['stop']} {benches.PPF['start']} {benches.PPF['step']}",
@@ -54,17 +55,20 @@ def deck(cell):
     return "\n".join(lines)
 
 
-@pytest.fixture(scope="module")
-def simulated(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ppf_hand")
+def simulate(folder, cell, extra=""):
     osdi = sorted((MODELS / "osdi").glob("*.osdi"))
     assert osdi, f"no OSDI models under {MODELS}"
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
-    cell = PpfArray()
-    (folder / "ppf.sp").write_text(deck(cell))
+    (folder / "ppf.sp").write_text(deck(cell, extra))
     run_ngspice("ppf.sp", cwd=folder, names=["done"], timeout_s=120)
     waves = read_wrdata(folder / "ppf.txt", ["vi", "vq", "vin"])
-    return cell, measure(waves, FREQUENCY, 4e-9, 6e-9)
+    return measure(waves, FREQUENCY, 4e-9, 6e-9)
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    cell = PpfArray()
+    return cell, simulate(tmp_path_factory.mktemp("ppf_hand"), cell)
 
 
 def test_i_phase_matches_hand_calculation(simulated):
@@ -87,3 +91,17 @@ def test_tolerance_catches_twice_rc_and_a_swapped_output(simulated):
 
     for wrong in (doubled, swapped):
         assert abs(result.i_phase_deg - math.degrees(cmath.phase(wrong))) > 10
+
+
+def test_load_on_one_output_matches_hand_calculation(tmp_path):
+    cell, extra = PpfArray(), 4e-15
+    result = simulate(tmp_path, cell, f"Cextra p0 0 {extra}")
+
+    # Lowpass outputs with and without the extra load; the node A is taken as unloaded by it
+    s = 2j * math.pi * FREQUENCY
+    resistance, capacitance = cell.section_resistance, cell.section_capacitance
+    i = 1 / (1 + s * resistance * (capacitance + extra)) + 1 / (1 + s * resistance * capacitance)
+    q = 2 * s * resistance * capacitance / (1 + s * resistance * capacitance)
+    expected = math.degrees(cmath.phase(q) - cmath.phase(i)) - 90
+
+    assert result.phase_error_deg == pytest.approx(abs(expected), abs=0.1)
