@@ -285,8 +285,8 @@ leaves after the limiter and the I/Q error of the ring, needs the tripler
 * The highpass output over the lowpass output is exactly jωRC while the four
   outputs carry equal loads, so the corners split the amplitudes and never the
   phases, and the limiter's input capacitance does not matter. Only unequal
-  loads make phase error. One extra femtofarad on one output costs about
-  0.16° at tt in the schematic. The fault ``ppf_output_routed_long`` (120 µm
+  loads make phase error. An extra 4 fF on one output costs about 0.9° at tt
+  in the unloaded schematic. The fault ``ppf_output_routed_long`` (120 µm
   of Metal2 on P0) read 1.64° to 2.25° with ``signoff sim`` on a patched copy
   of commit 9223f23, and it must fail ``ppf_phase``.
 * The smallest differential drive that the limiter sees is 188 mV-pk at slow.

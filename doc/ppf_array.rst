@@ -105,20 +105,21 @@ fast    0.151             1.603           232.5       193.3
 
 The limit of ``ppf_phase`` is 1°. The amplitude split of about ±1.6 dB at the
 slow and fast corners is the ωRC spread of the res and cap corners, since Q
-over I is ωRC (1.21 at slow and 0.83 at fast). It is the input to the
-limiter's design. The smallest
-differential amplitude, 188 mV-pk at slow, is the drive that the limiter must
-switch fully.
+over I is ωRC (1.21 at slow and 0.83 at fast). It is the input to the limiter's
+design. The smallest differential amplitude, 188 mV-pk at slow, is the drive
+that the limiter must switch fully.
 
-On the extracted netlist each output carries 3.217 fF of wiring, equal to the
-last digit. An extra capacitance on one output alone costs about 0.16° per fF
-in the schematic at tt, so the 1° limit allows about 6 fF of asymmetry. The
-fault ``ppf_output_routed_long`` adds 120 µm of Metal2 to P0 alone and must
-fail ``ppf_phase``. It read 1.95°, 1.64° and 2.25° at tt, slow and fast with
+In the netlist that signoff's pex extracted at commit 1f3b0a8, each output
+carries 3.217 fF of wiring, equal to the last digit. An extra 4 fF on P0 alone
+gave 0.88° in the unloaded schematic at tt (``tests/test_ppf_bench.py`` at
+commit 7dc37da), and the hand calculation gives 0.86°. The 1° limit therefore
+allows about 4 fF of asymmetry on one output. The fault
+``ppf_output_routed_long`` adds 120 µm of Metal2 to P0 alone and must fail
+``ppf_phase``. It read 1.95°, 1.64° and 2.25° at tt, slow and fast with
 ``signoff sim`` on a patched copy of the sources of commit 9223f23.
 
 The phase of I against the input is compared with a hand calculation of the
 network in ``tests/test_ppf_bench.py``, unloaded at the typical corner. The
 schematic gave −38.43° and the hand calculation −38.33° when the test ran at
-commit 9223f23, and the test holds them within 1°. A doubled RC or a swapped output would move the figure by more
-than 10°.
+commit 9223f23, and the test holds them within 1°. A doubled RC or a swapped
+output would move the figure by more than 10°.
