@@ -101,24 +101,29 @@ def shapes(gds, cell, layer, datatype=0):
     return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
 
 
+def static_name(device, **sizes):
+    """The project's name for one PCell variant, such as gaitrip_rppd_w2_l1p66."""
+    return "_".join(["gaitrip", device, *(f"{key}{value:g}" for key, value in sizes.items())]).replace(".", "p")
+
+
 def npn13g2(emitters, folder):
     """One npn13G2 with the given number of emitters (Nx), from the kit's PCell."""
-    return export_pcell("npn13G2", {"Nx": emitters}, f"gaitrip_npn13g2_nx{emitters}", folder)
+    return export_pcell("npn13G2", {"Nx": emitters}, static_name("npn13g2", nx=emitters), folder)
 
 
 def nmos(width, length, fingers, folder):
     """One sg13_lv_nmos of total width and length in um, from the kit's PCell."""
-    tag = f"w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")
-    return export_pcell("nmos", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}, f"gaitrip_nmos_{tag}", folder)
+    name = static_name("nmos", w=width, l=length, ng=fingers)
+    return export_pcell("nmos", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}, name, folder)
 
 
 def rppd(width, length, folder):
     """One straight rppd resistor (b = 0), w and l in um."""
-    name = f"gaitrip_rppd_w{width:g}_l{length:g}".replace(".", "p")
+    name = static_name("rppd", w=width, l=length)
     return export_pcell("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0}, name, folder)
 
 
 def cmim(width, length, folder):
     """One cmim capacitor, w and l in um."""
-    name = f"gaitrip_cmim_w{width:g}_l{length:g}".replace(".", "p")
+    name = static_name("cmim", w=width, l=length)
     return export_pcell("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"}, name, folder)

@@ -19,16 +19,23 @@ FREQUENCY = benches.PPF["fin"]
 VINJ = benches.PPF["vinj"]
 
 
-def hand_calculation(resistance, capacitance, coupling, bias):
-    """I output against the differential input, with BIAS as AC ground and no load.
+def hand_calculation(resistance, capacitance, coupling, bias, extra=0.0):
+    """I and Q outputs against the differential input, with BIAS as AC ground.
 
     By symmetry B = -A. Each section loads A with jwC / (1 + jwRC), the lowpass
-    output is A / (1 + jwRC), and the coupling capacitor feeds A from half the input.
+    output is A / (1 + jwRC), and the coupling capacitor feeds A from half the
+    input. An extra load on P0 alone moves P0 and is left out of A.
     """
     s = 2j * math.pi * FREQUENCY
     sections = 2 * s * capacitance / (1 + s * resistance * capacitance)
     node_a = s * coupling / (s * coupling + 1 / bias + sections)
-    return node_a / (1 + s * resistance * capacitance)
+    i = node_a * (1 / (1 + s * resistance * (capacitance + extra)) + 1 / (1 + s * resistance * capacitance)) / 2
+    q = node_a * s * resistance * capacitance / (1 + s * resistance * capacitance)
+    return i, q
+
+
+def sizes(cell):
+    return cell.section_resistance, cell.section_capacitance, cell.coupling_capacitance, cell.bias_resistance
 
 
 def deck(cell, extra=""):
@@ -73,8 +80,7 @@ def simulated(tmp_path_factory):
 
 def test_i_phase_matches_hand_calculation(simulated):
     cell, result = simulated
-    expected = hand_calculation(cell.section_resistance, cell.section_capacitance,
-                                cell.coupling_capacitance, cell.bias_resistance)
+    expected, _ = hand_calculation(*sizes(cell))
 
     assert result.i_phase_deg == pytest.approx(math.degrees(cmath.phase(expected)), abs=1.0)
     assert result.i_mvpk == pytest.approx(1000 * VINJ * abs(expected), rel=0.02)
@@ -83,11 +89,10 @@ def test_i_phase_matches_hand_calculation(simulated):
 
 def test_tolerance_catches_twice_rc_and_a_swapped_output(simulated):
     cell, result = simulated
-    doubled = hand_calculation(cell.section_resistance, 2 * cell.section_capacitance,
-                               cell.coupling_capacitance, cell.bias_resistance)
+    resistance, capacitance, coupling, bias = sizes(cell)
+    doubled, _ = hand_calculation(resistance, 2 * capacitance, coupling, bias)
     # P0 read where P90 is: the highpass output leads by 90 degrees
-    swapped = hand_calculation(cell.section_resistance, cell.section_capacitance,
-                               cell.coupling_capacitance, cell.bias_resistance) * 1j
+    _, swapped = hand_calculation(resistance, capacitance, coupling, bias)
 
     for wrong in (doubled, swapped):
         assert abs(result.i_phase_deg - math.degrees(cmath.phase(wrong))) > 10
@@ -97,11 +102,7 @@ def test_load_on_one_output_matches_hand_calculation(tmp_path):
     cell, extra = PpfArray(), 4e-15
     result = simulate(tmp_path, cell, f"Cextra p0 0 {extra}")
 
-    # Lowpass outputs with and without the extra load; the node A is taken as unloaded by it
-    s = 2j * math.pi * FREQUENCY
-    resistance, capacitance = cell.section_resistance, cell.section_capacitance
-    i = 1 / (1 + s * resistance * (capacitance + extra)) + 1 / (1 + s * resistance * capacitance)
-    q = 2 * s * resistance * capacitance / (1 + s * resistance * capacitance)
+    i, q = hand_calculation(*sizes(cell), extra=extra)
     expected = math.degrees(cmath.phase(q) - cmath.phase(i)) - 90
 
     assert result.phase_error_deg == pytest.approx(abs(expected), abs=0.1)

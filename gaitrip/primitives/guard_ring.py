@@ -22,6 +22,12 @@ def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
+def centred(x, y, width, height=None):
+    """A box about (x, y), square where no height is given."""
+    height = width if height is None else height
+    return (snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2))
+
+
 @dataclass(frozen=True)
 class GuardRing:
     """A closed ring around an inner box (um): psd and metal1, psc at a pitch."""

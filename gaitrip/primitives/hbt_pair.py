@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit, magic, templates
-from .guard_ring import GuardRing, snap
+from .guard_ring import GuardRing, centred, snap
 
 PORTS = ("C1", "C2", "B1", "B2", "E", "VSS")
 
@@ -146,10 +146,6 @@ def via_row(left, right):
     step = (usable - VIA) / (count - 1) if count > 1 else 0
     first = left + 0.05 + VIA / 2 if count > 1 else (left + right) / 2
     return [snap(first + index * step) for index in range(count)]
-
-
-def centred(x, y, width, height):
-    return (snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2))
 
 
 def label_box(box):

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit, magic, templates
-from .guard_ring import GuardRing, snap
+from .guard_ring import GuardRing, centred, snap
 
 PORTS = ("INP", "INN", "P0", "P90", "P180", "P270", "BIAS", "VSS")
 
@@ -129,11 +129,6 @@ class Corner:
             self.paint(f"via{level}", centred(x, y, PAD if level == 5 else VIA))
         for level in range(low + 1, high):
             self.paint(f"metal{level}", centred(x, y, PAD))
-
-
-def centred(x, y, size, height=None):
-    height = size if height is None else height
-    return (snap(x - size / 2), snap(y - height / 2), snap(x + size / 2), snap(y + height / 2))
 
 
 def cap_shapes(device):
