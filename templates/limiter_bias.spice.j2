@@ -1,4 +1,4 @@
-* {{ name }}: limiter base bias, one VBE at the limiter's current density plus {{ drop }} V
+* {{ name }}: limiter base bias, one VBE at the limiter's current density over {{ current }} uA in {{ resistance }} ohm
 * rendered from templates/limiter_bias.spice.j2 by gaitrip/characterise/limiter.py
 
 .subckt {{ name }} VDD IREF BIAS VSS

@@ -118,7 +118,8 @@ class TrackingBias:
 
     def schematic(self):
         return templates.render("limiter_bias.spice.j2", name=self.name, units=self.units, emitters=self.emitters,
-                                drop=f"{self.drop:.3f}",
+                                current=f"{self.current * 1e6:g}",
+                                resistance=f"{self.resistance:.0f}",
                                 pmos=f"w={self.pmos_width:g}u l={self.pmos_length:g}u ng={self.pmos_fingers}",
                                 resistor=f"w={self.resistor_width:g}u l={self.resistor_length:g}u",
                                 capacitor=f"w={self.capacitor_side:g}u l={self.capacitor_side:g}u")
