@@ -241,6 +241,17 @@ def test_missing_filter_netlist_and_wrong_density_fail(tmp_path, ppf):
         harmonics(tmp_path, ppf, condition="nokit")
 
 
+@pytest.mark.parametrize("reference, matched", [(50.4e-6, True), (49.6e-6, True), (50.6e-6, False),
+                                                (49.4e-6, False)])
+def test_diode_density_within_one_percent(reference, matched):
+    bias = TrackingBias(reference=reference)
+    if matched:
+        limiter.check_density(bias, limiter.EMITTERS, limiter.TAIL)
+    else:
+        with pytest.raises(LimiterError, match="must match"):
+            limiter.check_density(bias, limiter.EMITTERS, limiter.TAIL)
+
+
 def test_bias_network_schematic():
     text = TrackingBias().schematic()
 
