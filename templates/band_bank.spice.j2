@@ -3,12 +3,12 @@
 
 .subckt {{ name }} {{ ports | join(" ") }}
 {% for side in sides %}
-* {{ side }} side, bit k has 2**k units
+* {{ side }} side: bit k has 2**k unit capacitors on one bottom plate and 2**k unit switches
 {% for bit in range(bits) %}
 {% for unit in range(2 ** bit) %}
-XC{{ side }}{{ bit }}_{{ unit }} {{ side }} {{ side }}{{ bit }}_{{ unit }} cap_cmim {{ capacitor }}
-XM{{ side }}{{ bit }}_{{ unit }} {{ side }}{{ bit }}_{{ unit }} B{{ bit }} VSS VSS sg13_lv_nmos {{ switch }}
+XC{{ side }}{{ bit }}_{{ unit }} {{ side }} {{ side }}{{ bit }} cap_cmim {{ capacitor }}
 {% endfor %}
+XM{{ side }}{{ bit }} {{ side }}{{ bit }} B{{ bit }} VSS VSS sg13_lv_nmos {{ switch }} m={{ 2 ** bit }}
 {% endfor %}
 {% endfor %}
 .ends

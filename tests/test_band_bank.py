@@ -35,31 +35,29 @@ def test_ports_follow_the_bit_count(bits):
 def test_every_bit_repeats_its_units_on_both_sides():
     bank = BandBank(4, 7.9, 10.0, 2)
     found = instances(bank.schematic())
-    assert len(found) == 2 * 2 * 15
     capacitors = {name: nodes for name, nodes in found.items() if nodes[2] == "cap_cmim"}
     switches = {name: nodes for name, nodes in found.items() if nodes[4] == "sg13_lv_nmos"}
-    assert len(capacitors) == len(switches) == 30
+    assert len(capacitors) == 30 and len(switches) == 8 and len(found) == 38
 
-    # Units per bit and side, counted on the switch gates
-    gates = Counter((nodes[0][0], nodes[1]) for nodes in switches.values())
-    assert gates == Counter({(side, f"B{bit}"): 2 ** bit for side in "PN" for bit in range(4)})
+    # Capacitors per bit and side, counted on their bottom plates
+    plates = Counter(nodes[1] for nodes in capacitors.values())
+    assert plates == Counter({f"{side}{bit}": 2 ** bit for side in "PN" for bit in range(4)})
+    assert all(nodes[0] in ("P", "N") for nodes in capacitors.values())
 
-    # Top plate on the tank node, bottom plate alone on its own switch's drain
-    plates = Counter()
-    for name, nodes in capacitors.items():
-        top, bottom = nodes[:2]
-        assert top in ("P", "N") and bottom not in ("P", "N", "VSS")
-        switch = switches["XM" + name[2:]]
-        assert switch[0] == bottom and switch[2:4] == ["VSS", "VSS"]
-        assert switch[5:] == ["w=10u", "l=0.13u", "ng=2"]
-        plates[bottom] += 1
-    assert set(plates.values()) == {1}
+    # One switch per plate, 2**k units by the kit device's own multiplier
+    for side in "PN":
+        for bit in range(4):
+            switch = switches[f"XM{side}{bit}"]
+            assert switch[:4] == [f"{side}{bit}", f"B{bit}", "VSS", "VSS"]
+            assert switch[5:] == ["w=10u", "l=0.13u", "ng=2", f"m={2 ** bit}"]
 
 
-def test_no_multiplier():
+def test_multiplier_only_on_the_kit_switch():
     text = BandBank(bits=6).schematic()
-    assert " m=" not in text.lower()
-    assert len(instances(text)) == 2 * 2 * 63
+    for line in text.splitlines():
+        if " m=" in line:
+            assert "sg13_lv_nmos" in line
+    assert len(instances(text)) == 2 * (63 + 6)
 
 
 def test_unit_side_from_the_kit_formula():

@@ -186,8 +186,15 @@ class MirrorArray:
     # Schematic
     # -------------------------------------------------------------------------
 
-    def schematic(self):
-        units = [(name, index) for name, count in self.outputs for index in range(count)]
+    def schematic(self, merged=False):
+        """Every unit as its own instance, or (merged) one kit instance per output with the kit's multiplier.
+
+        The merged form simulates several times faster, since every unit is a PSP device.
+        """
+        if merged:
+            units = [(name, None, count) for name, count in self.outputs]
+        else:
+            units = [(name, index, 1) for name, count in self.outputs for index in range(count)]
         return templates.render("mirror_array.spice.j2", name=self.name, ports=self.ports, units=units,
                                 reference=REFERENCE, ground=GROUND, width=f"{self.width:g}u", length=f"{self.length:g}u",
                                 fingers=self.fingers, dummies=2 * self.dummies * self.rows if self.listed_dummies else 0)

@@ -1,0 +1,26 @@
+* {{ name }}: 30 GHz quadrature injection-locked tripler, two-stage ring on npn13G2
+* rendered from templates/tripler.spice.j2 by blocks/tripler.py with the values of gaitrip/sizing.py
+
+.subckt {{ name }} {{ ports | join(" ") }}
+
+* Input filter, limiter base bias and tail mirrors
+XPPF     INP INN P0 P90 P180 P270 LBIAS VSS {{ ppf }}
+XBIAS    VDD MBIAS LBIAS VSS {{ bias }}
+XMIRROR  IBIAS {{ mirror_ports | join(" ") }} VSS {{ mirror }}
+{% for stage in stages %}
+
+* Stage {{ stage.index }} ({{ stage.label }}), tank {{ stage.p }} {{ stage.n }}
+XL{{ stage.index }}P    {{ stage.p }} VDD VSS {{ spiral }}
+XL{{ stage.index }}N    {{ stage.n }} VDD VSS {{ spiral }}
+{% if dequeue %}
+XRQ{{ stage.index }}P   {{ stage.p }} VDD VSS rppd {{ dequeue }}
+XRQ{{ stage.index }}N   {{ stage.n }} VDD VSS rppd {{ dequeue }}
+{% endif %}
+XBANK{{ stage.index }}  {{ stage.p }} {{ stage.n }} {{ bank_ports | join(" ") }} VSS {{ bank }}
+XCROSS{{ stage.index }} {{ stage.p }} {{ stage.n }} {{ stage.n }} {{ stage.p }} CROSS{{ stage.index }} VSS {{ cross }}
+XR1_{{ stage.index }}   {{ stage.drive_p }} CB{{ stage.index }}P VSS rppd {{ base_resistor }}
+XR2_{{ stage.index }}   {{ stage.drive_n }} CB{{ stage.index }}N VSS rppd {{ base_resistor }}
+XCOUPLE{{ stage.index }} {{ stage.p }} {{ stage.n }} CB{{ stage.index }}P CB{{ stage.index }}N COUPLING{{ stage.index }} VSS {{ coupling }}
+XLIMIT{{ stage.index }} {{ stage.p }} {{ stage.n }} {{ stage.inject_p }} {{ stage.inject_n }} LIMITER{{ stage.index }} VSS {{ limiter }}
+{% endfor %}
+.ends
