@@ -18,6 +18,7 @@ CARRIER         = 30e9          # Hz, output
 INPUT           = 10e9          # Hz
 UNIT_CURRENT    = 50e-6         # A per mirror unit, the IBIAS reference
 RPPD_WIDTH      = 1.0           # um, of every rppd outside the primitives
+BIAS_RESISTOR_WIDTH = 2.0       # um, of the limiter bias drop
 
 # Mixer LO port on each output until the mixer exists: series R and C at 30 GHz,
 # typical corner, as gaitrip/characterise/mixer_port.py computes it
@@ -58,8 +59,10 @@ class Design:
     limiter_emitters: int = 1
     limiter_pair_units: int = 2
 
-    # Limiter base bias: diode on an rppd drop, fed by a PMOS mirror of bias_units
-    bias_drop_length: float = 17.0
+    # Limiter base bias: the PMOS mirror takes bias_units of the tail mirror and
+    # gives bias_outputs times that to a diode at the limiter's emitter density
+    bias_outputs: int = 3
+    bias_drop: float = 0.25
 
     # R1, R2 in series with the coupling bases, and the de-Q resistor per side (0 for none)
     base_resistance: float = 1000.0
@@ -89,7 +92,11 @@ class Design:
 
     @property
     def bias(self):
-        return TrackingBias(units=self.bias_units, resistor_length=self.bias_drop_length)
+        reference = self.bias_units * UNIT_CURRENT
+        resistance = self.bias_drop / (self.bias_outputs * reference)
+        length = snap(rppd_length(BIAS_RESISTOR_WIDTH, resistance))
+        return TrackingBias(units=self.bias_outputs, reference=reference, resistor_width=BIAS_RESISTOR_WIDTH,
+                            resistor_length=length)
 
     @property
     def ppf(self):
