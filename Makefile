@@ -4,8 +4,10 @@
 
 PYTHON  ?= python3
 BUILD   := build
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/tripler.toml
 CELLS   := hbt_pair guard_ring spiral spiral2 mirror_array ppf_array
+BLOCKS  := tripler
+JOBS    ?= 4
 MODEL   := $(BUILD)/models/inductor2.spice
 
 # Own checks, run after signoff on what it judged, or alone after a build
@@ -14,7 +16,8 @@ SPIRAL_CHECK = $(PYTHON) -m gaitrip.checks.spiral --bench $(BUILD)/benches/spira
                --include $(BUILD)/extracted/spiral.spice --limits signoff/primitives.limits.toml \
                --folder $(BUILD)/work/check_spiral
 
-.PHONY: all layout netlists models benches signoff test check-guard check-coil check-spiral doc clean $(CELLS)
+.PHONY: all layout netlists models benches signoff sizing crossings test check-guard check-coil check-spiral doc clean \
+        $(CELLS) $(BLOCKS)
 
 all: signoff
 
@@ -22,7 +25,7 @@ all: signoff
 # Layouts and schematics (one run folder per cell under build/work)
 # -----------------------------------------------------------------------------
 
-layout netlists: models $(CELLS)
+layout netlists: models $(CELLS) $(BLOCKS)
 
 models:
 	$(PYTHON) -m gaitrip.inductor --subcircuit $(MODEL)
@@ -59,6 +62,10 @@ spiral2:
 	$(PYTHON) -m gaitrip.extraction $(BUILD)/gds/spiral2.gds --cell spiral2 --ports "LA LB VSS" \
 	    --out $(BUILD)/extracted/spiral2.spice --folder $(BUILD)/work/spiral2/extraction
 
+# Schematic only until the tripler is drawn
+tripler:
+	$(PYTHON) -m blocks.tripler --schematic $(BUILD)/netlists/tripler.spice
+
 benches:
 	$(PYTHON) -m gaitrip.benches --folder $(BUILD)/benches
 
@@ -86,6 +93,13 @@ check-spiral: models spiral benches
 
 doc:
 	$(PYTHON) -m gaitrip.inductor --table doc/spiral_table.rst
+
+# Outside CI: the sizing report, and the tripler's benches at the four crossings
+sizing: models
+	$(PYTHON) -m gaitrip.sizing --folder $(BUILD)/work/sizing --report doc/sizing.rst --jobs $(JOBS)
+
+crossings: models tripler benches
+	signoff run signoff/tripler_crossings.toml
 
 test:
 	$(PYTHON) -m pytest -q tests

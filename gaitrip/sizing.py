@@ -75,7 +75,7 @@ class Design:
     bank_switch_fingers: int = 2
 
     # Code that puts the free-running ring nearest 30 GHz at tt
-    nominal_code: int = 8
+    nominal_code: int = 7
 
     @property
     def spiral_cell(self):

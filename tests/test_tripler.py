@@ -1,0 +1,144 @@
+# -----------------------------------------------------------------------------
+# test_tripler.py          Tripler schematic and its free-running bench
+# -----------------------------------------------------------------------------
+
+import re
+import tomllib
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from blocks import tripler
+from gaitrip import benches, kitsim, sizing, templates
+
+KIT = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "inductor2"}
+
+
+def subcircuits(text):
+    """{name: (ports, [instance lines])} of a netlist."""
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            found[current] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current:
+            found[current][1].append(words)
+    return found
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    return subcircuits(tripler.netlist())
+
+
+def instance(cells, name):
+    return next(words for words in cells["tripler"][1] if words[0] == name)
+
+
+# -----------------------------------------------------------------------------
+# Ports and structure
+# -----------------------------------------------------------------------------
+
+def test_ports_follow_the_plan_and_the_configuration(netlist):
+    expected = "VDD VSS INP INN IBIAS B3 B2 B1 B0 LOIP LOIN LOQP LOQN".split()
+    assert netlist["tripler"][0] == expected
+    for config in ("signoff/tripler.toml", "signoff/tripler_crossings.toml"):
+        cells = tomllib.loads(Path(config).read_text())["cell"]
+        assert [cell["ports"].split() for cell in cells if cell["name"] == "tripler"] == [expected]
+
+
+def test_every_element_is_a_kit_device_or_a_drawn_subcircuit(netlist):
+    for name, (_, lines) in netlist.items():
+        for words in lines:
+            assert words[0][0].upper() == "X", f"{name}: {words[0]} is not a subcircuit instance"
+            model = [word for word in words[1:] if "=" not in word][-1]
+            assert model in KIT or model in netlist, f"{name}: {words[0]} calls {model}, which is nowhere"
+
+
+def test_multiplier_only_on_kit_transistors(netlist):
+    for name, (_, lines) in netlist.items():
+        for words in lines:
+            if any(word.lower().startswith("m=") for word in words):
+                model = [word for word in words[1:] if "=" not in word][-1]
+                assert model in ("sg13_lv_nmos", "sg13_lv_pmos"), f"{name}: {words[0]} has m= on {model}"
+
+
+def test_tails_carry_the_budget(netlist):
+    ports, lines = netlist["tripler_mirror"]
+    counts = Counter()
+    for words in lines:
+        multiplier = next((int(word[2:]) for word in words if word.startswith("m=")), 1)
+        if words[0] != "XMREF":
+            counts[words[1]] += multiplier
+    design = sizing.DESIGN
+    assert counts == {"CROSS1": design.cross_units, "CROSS2": design.cross_units,
+                      "COUPLING1": design.coupling_units, "COUPLING2": design.coupling_units,
+                      "LIMITER1": design.limiter_units, "LIMITER2": design.limiter_units, "MBIAS": design.bias_units}
+    assert design.cross_current == pytest.approx(0.5e-3) and design.limiter_current == pytest.approx(1.2e-3)
+
+
+# -----------------------------------------------------------------------------
+# Ring and injection sense
+# -----------------------------------------------------------------------------
+
+def test_ring_has_one_crossing(netlist):
+    # Stage 1's coupling bases take Q crossed through R1 and R2, stage 2's take I straight
+    assert instance(netlist, "XR1_1")[1:3] == ["LOQN", "CB1P"]
+    assert instance(netlist, "XR2_1")[1:3] == ["LOQP", "CB1N"]
+    assert instance(netlist, "XR1_2")[1:3] == ["LOIP", "CB2P"]
+    assert instance(netlist, "XR2_2")[1:3] == ["LOIN", "CB2N"]
+    assert instance(netlist, "XCOUPLE1")[1:5] == ["LOIP", "LOIN", "CB1P", "CB1N"]
+    assert instance(netlist, "XCOUPLE2")[1:5] == ["LOQP", "LOQN", "CB2P", "CB2N"]
+
+
+def test_lagging_stage_takes_the_leading_input_phase(netlist):
+    # Q leads I at 30 GHz, so the I limiter takes P0 and the Q limiter P270 on its P side:
+    # three times -90 degrees at 10 GHz is +90 degrees at 30 GHz.
+    assert instance(netlist, "XLIMIT1")[1:5] == ["LOIP", "LOIN", "P0", "P180"]
+    assert instance(netlist, "XLIMIT2")[1:5] == ["LOQP", "LOQN", "P270", "P90"]
+    assert instance(netlist, "XPPF")[1:8] == ["INP", "INN", "P0", "P90", "P180", "P270", "LBIAS"]
+
+
+# -----------------------------------------------------------------------------
+# Free-running bench
+# -----------------------------------------------------------------------------
+
+def test_freerun_runs_every_code_once_and_names_the_nominal():
+    text = templates.render("benches/freerun.sp.j2", **benches.FREERUN)
+    codes = [int(code) for code in re.findall(r"^alterparam code=(\d+)$", text, re.M)]
+    assert codes == list(range(16))
+    assert text.count('echo "f0_ghz = ') == 1 and text.count('echo "swing_mvpk = ') == 1
+    nominal = text.index(f"alterparam code={sizing.DESIGN.nominal_code}\n")
+    following = text.find("alterparam", nominal + 1)
+    assert nominal < text.index('echo "f0_ghz = ') < (following if following > 0 else len(text))
+    assert "tran 0.5p 4n 0 0.5p" in text
+
+
+def test_freerun_bits_decode_every_code():
+    # The deck's bit expressions, evaluated as ngspice would
+    for code in range(16):
+        bits = [int(code // 2 ** bit - 2 * (code // 2 ** (bit + 1))) for bit in range(4)]
+        assert sum(bit << index for index, bit in enumerate(bits)) == code
+
+
+def test_freerun_has_no_injection_and_loads_every_output():
+    text = templates.render("benches/freerun.sp.j2", **benches.FREERUN)
+    assert re.search(r"^Vinp\s+inp\s+0\s+0$", text, re.M) and re.search(r"^Vinn\s+inn\s+0\s+0$", text, re.M)
+    for pin in ("loip", "loin", "loqp", "loqn"):
+        assert re.search(rf"^Rl{pin}\s+{pin}\s+l{pin}\s+37.0$", text, re.M)
+        assert re.search(rf"^Cl{pin}\s+l{pin}\s+vss\s+1.29e-14$", text, re.M)
+
+
+def test_crossings_match_the_plan():
+    corners = tomllib.loads(Path("signoff/tripler_crossings.toml").read_text())["corner"]
+    assert tuple(corner["name"] for corner in corners) == kitsim.CROSSINGS
+    for corner in corners:
+        condition = kitsim.condition(corner["name"])
+        assert (condition.mos, condition.res, condition.cap, condition.hbt, condition.vdd, condition.temp) == \
+            (corner["process"], corner["res"], corner["cap"], corner["hbt"], corner["vdd"], corner["temp"])

@@ -43,6 +43,19 @@ The filter's ports are given in the table below. Its sections are 250 Ω and 63.
 | BIAS | DC level of the outputs, fed from outside (Metal5) |
 | VSS | guard ring, substrate and resistor bulk (Metal1) |
 
+The tripler exists as a schematic only, rendered by `blocks/tripler.py` from the values in `gaitrip/sizing.py` and built from the primitives' own subcircuits. Each of its two stages has a spiral per side to VDD, a four-bit band bank on each tank node, a cross-coupled pair, a coupling pair driven through R1 and R2 by the other stage, and a limiter on one pair of filter phases. The polyphase filter, the limiter's base bias (`templates/limiter_bias.spice.j2`) and the tail mirror (an 81-unit `mirror_array`) are shared. Its ports follow the table below.
+
+| Port | Description |
+|---|---|
+| VDD, VSS | 1.2 V supply and ground |
+| INP, INN | 10 GHz differential reference, AC-coupled inside |
+| IBIAS | 50 µA reference current into the pin |
+| B3 to B0 | band code, CMOS levels, set by the calibration |
+| LOIP, LOIN | I output, stage 1 tank |
+| LOQP, LOQN | Q output, stage 2 tank, leading I by 90° |
+
+The band bank (`gaitrip/primitives/band_bank.py`) is a schematic too: bit k holds 2^k cap_cmim units on one bottom plate, switched to VSS by sg13_lv_nmos units written with the kit device's own multiplier. The sizing figures are in `doc/sizing.rst`, which `make sizing` writes.
+
 The spirals' ports are LA and LB (TopMetal2 lead stubs) and VSS (the substrate ring, Metal1). Their model, extraction and figures are described in `doc/spiral.rst`. The mirror's and the filter's benches and measured figures are in `doc/mirror_array.rst` and `doc/ppf_array.rst`.
 
 ## 2 Use
@@ -52,7 +65,7 @@ Two commands do all of the set-up on a machine that has the tools of Section 3:
     make          # builds every layout, netlist and bench deck from source, then runs signoff on each configuration
     make test     # runs the project's own tests
 
-`make check-guard` runs the project's guard-ring check on the built pair, `make check-coil` checks that every coil of the spirals is one path from LA to LB (the kit's LVS deck does not see an underpass without its vias), and `make check-spiral` runs the spiral bench on the project's extraction of the spiral at every corner (it stands in for a row that signoff cannot run, see Section 4). `make doc` writes the spiral's table of figures, `doc/spiral_table.rst`, from the model. Everything that is built goes under `build/`, with one run folder for each cell in `build/work/`. Nothing of the kit is copied into the repository. The npn13G2, sg13_lv_nmos, rppd and cap_cmim devices are written from the kit's KLayout PCells into `build/` and read into Magic with `gds readonly true`. The spiral's coil is drawn by the project's KLayout Python, because it needs the IND pin and text layers, and is read into Magic the same way. The kit has no inductor model, so `make models` renders the project's `inductor2` subcircuit into `build/models/`.
+`make sizing` runs the sizing code of the tripler on the kit's models and rewrites `doc/sizing.rst` (several minutes; `JOBS=N` sets the parallel ngspice runs). `make crossings` runs the tripler's benches at the four crossings of the operating conditions through `signoff/tripler_crossings.toml`. Neither runs in CI. `make check-guard` runs the project's guard-ring check on the built pair, `make check-coil` checks that every coil of the spirals is one path from LA to LB (the kit's LVS deck does not see an underpass without its vias), and `make check-spiral` runs the spiral bench on the project's extraction of the spiral at every corner (it stands in for a row that signoff cannot run, see Section 4). `make doc` writes the spiral's table of figures, `doc/spiral_table.rst`, from the model. Everything that is built goes under `build/`, with one run folder for each cell in `build/work/`. Nothing of the kit is copied into the repository. The npn13G2, sg13_lv_nmos, rppd and cap_cmim devices are written from the kit's KLayout PCells into `build/` and read into Magic with `gds readonly true`. The spiral's coil is drawn by the project's KLayout Python, because it needs the IND pin and text layers, and is read into Magic the same way. The kit has no inductor model, so `make models` renders the project's `inductor2` subcircuit into `build/models/`.
 
 ## 3 Tools
 
@@ -64,13 +77,14 @@ The project needs the tools below on PATH, and `PDK_ROOT` must hold `ihp-sg13g2`
 | ngspice | benches |
 | magic | layout assembly, GDS writing, the project's extraction of cells with spirals |
 | klayout | the kit's PCells, the spiral's coil, the guard-ring check |
-| make, patch | build and fault copies |
+| make, patch | build and fault copies (`.ci/run` installs them from Debian where they are missing) |
+| openvaf | the Verilog-A model of the lock-gate cases (not used yet) |
 | python3 | the library, with the pinned packages of `requirements.txt` |
 
 Every package in `requirements.txt` is served by PyPI under that name, so no substitute is needed. `.ci/run` installs them and fails with a clear message where a tool is missing.
 
 ## 4 Sign-off
 
-`signoff run signoff/primitives.toml` judges the primitives against the locked specification `signoff/primitives.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, each row with its reason. A reason that begins with `tool:` marks a place where signoff itself cannot serve the design, and the check of the project's own that stands in for it is named there.
+`signoff run signoff/primitives.toml` judges the primitives against the locked specification `signoff/primitives.limits.toml`, and `signoff run signoff/tripler.toml` judges the tripler against `signoff/tripler.limits.toml`, on its schematic until it is drawn. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, each row with its reason. A reason that begins with `tool:` marks a place where signoff itself cannot serve the design, and the check of the project's own that stands in for it is named there.
 
 The locked files under `signoff/` are copies and are never edited. The pending list may only narrow the locked list, or add `tool:` rows.
