@@ -22,15 +22,18 @@ feasibility study with the kit's HBT corner models followed and changed the
 plan again. The band bank and its calibration, which came out of that study,
 were then reviewed once more by one reviewer. No requirement was eased.
 
-The project is at step 3 of the order of work, so most of the tests named in
-this document do not exist yet. Step 1 added the guard ring layout check
+The project is at step 4 of the order of work, whose first part (the sizing
+code, the tripler's schematic and the free-running bench) is done, so most of
+the tests named in this document do not exist yet. Step 1 added the guard ring layout check
 (``gaitrip/checks/guard_ring.py``, run by ``make check-guard``), which the
 ``[[fault]] guard_ring_removed`` in ``signoff/primitives.toml`` must make fail.
 It covers none of the findings below. Step 2 added the spiral, its pi model
 and the project's extraction, which cover R5 and the model part of R6 as
 Section 1.4 describes. Step 3 added the mirror array and the polyphase filter
 with their benches, which cover the filter's part of R3 as Section 1.5
-describes. The steps of the order of work ("gaitrip: 30 GHz
+describes. The first part of step 4 added the sizing code, the schematic and
+the ``freerun`` bench, and Section 1.6 gives the run or test of it that covers
+each finding it bears on. The review of that part is Section 3. The steps of the order of work ("gaitrip: 30 GHz
 Quadrature Injection-Locked Tripler on SG13G2", Section 11) are listed in the
 table below, and every finding names the step that adds its covering test.
 
@@ -330,3 +333,119 @@ headroom table of the sizing code. The case is open and is listed on the
 pending list under ``study:crossings``, whose reason now names the ``lock`` and
 ``locked`` benches. The headroom entry belongs to step 4
 and the crossing runs to step 7.
+
+------------------------------------
+3 Review of the sizing and schematic
+------------------------------------
+
+The first part of step 4 changed the plan in seven places, so it was reviewed
+by one reviewer who had no part in it and was given only the requirements, the
+plan and the proposed changes. The changes were the following.
+
+* R1 and R2 are 1 kΩ rppd in series from the other stage's outputs into the
+  coupling-pair bases. Without them the ring was bimodal in the sizing runs:
+  both rotation senses were stable, the start-up kick chose, and at fast the
+  ring ran with Q lagging I about 6 % lower in frequency. The other reading of
+  "cross-connected feedback resistors" (a resistor from the other stage's
+  output to this stage's opposite output) picked no mode at 1 to 16 kΩ and cost
+  swing.
+* The tank has no de-Q resistor. The bank's switches, the limiter and the
+  mixer port load the tank already, and the 10 GHz rejection is the tighter
+  row.
+* The limiter runs 1.2 mA per stage, and every HBT is Nx = 1 (the limiter two
+  units per half). A limiter of Nx = 4 cut the free-running swing from about
+  407 to 242 mV, because its collector-base capacitance works against the
+  filter's capacitive output impedance at 30 GHz and loads the tank.
+* The tank is the signed-off spiral (401 pH, Q 15.3) with a four-bit
+  single-ended bank of 3.3 fF units and 4.2 µm switches. Each bit's units share
+  one bottom plate and one switch, written with the kit device's own
+  multiplier.
+* The benches hold VDD, IBIAS and the band pins at their DC values in the
+  operating point. The tail mirror's gate capacitance (81 units of 40/2 µm)
+  takes far longer than a run to charge from the 50 µA reference, so a ring
+  whose supplies rise from zero does not start in 4 ns. The injection source
+  and the kick still start at zero, so no coupling capacitor holds an offset
+  (S3).
+* The tail mirror is written with one kit instance per output and the kit
+  device's own multiplier. This cut the simulation cost about threefold.
+* The limiter's base bias is a PMOS mirror feeding a diode-connected npn13G2
+  at the limiter's emitter density on an 833 Ω rppd (0.25 V), decoupled by a
+  2.4 pF cap_cmim (C1).
+
+The reviewer swept every band code at 10 GHz input at the seven operating
+conditions (112 runs), then stepped the output frequency at the middle of each
+run of locked codes, with a 4 ns settle and a 4 ns watch, and judged lock by a
+drift under 0.1 rad of the output phase against three times the input phase.
+The edges are brackets of 0.15 to 0.3 GHz, not bisected values. The findings
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Step
+   * - D1
+     - high
+     - At the middle locked code the ring locks over 3.0 to 4.0 % at slow (code 4, locked 29.40 to 30.30 GHz) and 4.5 to 5.5 % at tt (code 7, 29.40 to 30.75 GHz), and under 6 % at slow_cold and fast_hot_low. Only fast (code 11, 29.1 to 31.2 GHz) holds 6 %.
+     - Open. Lock range times 10 GHz rejection stays roughly constant, and at slow it is under 0.04 × 9.2 = 0.37 against the 0.6 that both rows need. A lever that raises I3/I1 or lowers the tank impedance at 10 GHz is needed (a differential 10 GHz trap across each tank, or a narrower-pulse injector), shown at slow on the lock and locked benches before layout.
+     - Rows ``lock_range``, ``lock_low_edge`` and ``lock_high_edge`` (``tripler:spec:lock_range`` and the edges).
+     - 4
+   * - D2
+     - high
+     - 10 GHz rejection at the calibrated code is 19.5 dB at slow (code 4), 19.2 dB at fast_hot_low (code 11) and 19.8 dB at passives_high (code 7). tt passes by 0.6 dB. At fast the locked run is codes 8 to 15, and code 11 gives 21.0 dB while code 12 gives 19.9 dB.
+     - Open, with D1. The calibration's choice between two middle codes must be fixed, and the one with the better rejection taken.
+     - Row ``reject_10g`` on bench ``locked`` (``tripler:spec:reject_10g``).
+     - 4
+   * - D3
+     - medium
+     - At fast the run of codes that lock at 30 GHz goes from 8 up to the end code 15, which still locks (85.4°, 15.6 dB). Slow locks at codes 3 to 5 and fast_hot_low at 8 to 14.
+     - Open. About two codes more at the top (a larger unit or a fifth bit), checked against slow's run at code 0.
+     - Printed ``band`` of bench ``locked``. The free-running table of ``make sizing``.
+     - 4
+   * - D4
+     - medium
+     - At slow_cold the bias PMOS has 49 mV of headroom, the diode takes 230 µA instead of 300 µA, and the limiter's tail node is 0.202 V with 1.093 mA (9 % short). Elsewhere the headroom is 93 to 129 mV.
+     - Open. VDD less the limiter's VBE less 0.25 V leaves no PMOS headroom at slow_cold. A lower emitter density in the limiter (checked against its Miller loading) and a smaller drop are the levers. The diode's density is now held to the limiter's by ``tests/test_tripler.py``.
+     - Headroom table of ``make sizing``. Crossing runs of bench ``locked`` (``study:crossings``).
+     - 4, 7
+   * - D5
+     - medium
+     - At fast, with injection on and the ring unlocked at codes 0 and 1, the limiter's peak Vce is 1.417 and 1.415 V. At the locked code 11 it is 1.307 V.
+     - Open. The calibration and the power-up reset start at the nominal code, not at code 0, and peak Vce is also watched over the calibration steps.
+     - Row ``vce_peak`` on bench ``locked``.
+     - 4
+   * - D6
+     - medium
+     - The schematic costs 3.6 s of one core per simulated ns (tt, code 15, two runs at once) and 5 to 9 s with eight at once. The plan's 2 100 ns of spec runs would take about 63 minutes on 2 cores against 30 minutes for the tripler's whole sign-off.
+     - Open. Profile the schematic before extraction (the self-heating HBTs, the PSP switches and the mirror outputs are the candidates), and record the measured cost in each step.
+     - CI time of each step against its budget (plan, Section 8).
+     - 4, 6
+
+Three of the changes held on the cases that the reviewer ran, and the other
+rows passed at the calibrated codes.
+
+* Mode selection by R1 and R2 held. A Q-lags-I current forced for 1 ns and
+  then released flipped back to Q leading I (89.3° to 90.2°) within about
+  0.5 ns at all seven conditions, and with injection after the forcing tt,
+  slow and fast locked at 89.6°, 89.6° and 90.3°.
+* The DC start hides no failure that a run can show. The mirror alone reaches
+  99 % of its current 0.32 to 0.37 µs after IBIAS steps on, so the part needs
+  at least 0.5 µs before its calibration.
+* The merged mirror changes no figure. Operating points agree to the printed
+  digit, and the free-running figures at tt code 15 agree (27.902 GHz), at 2.9
+  times the speed.
+* At the calibrated codes the swing was at least 497 mV-pk, the I/Q error at
+  most 1.0°, the 20 GHz rejection at least 77 dB without mismatch, and the
+  core current at most 4.9 mA.
+
+The cross pair's base-collector junctions are forward-biased by 0.50 to
+0.76 V while locked, and 0.95 V at fast code 0. No row binds it. The reviewer
+did not run the mismatch rows, the PM transfer, the offset budget, the
+calibration itself, the drift study, bisected edges with the plan's 5 ns
+settle and 9 ns watch, a start from noise without a kick, or the plan's
+3 kΩ de-Q.

@@ -142,3 +142,21 @@ def test_crossings_match_the_plan():
         condition = kitsim.condition(corner["name"])
         assert (condition.mos, condition.res, condition.cap, condition.hbt, condition.vdd, condition.temp) == \
             (corner["process"], corner["res"], corner["cap"], corner["hbt"], corner["vdd"], corner["temp"])
+
+
+def test_limiter_bias_diode_runs_at_the_limiter_density():
+    design = sizing.DESIGN
+    limiter = design.limiter_current / 2 / (design.limiter_emitters * design.limiter_pair_units)
+    assert design.bias.density() == pytest.approx(limiter, rel=1e-9)
+    assert design.bias.reference == pytest.approx(design.bias_units * sizing.UNIT_CURRENT)
+
+
+def test_density_check_sees_a_mismatch_both_ways():
+    from dataclasses import replace
+    from gaitrip.characterise.limiter import LimiterError, check_density
+    design = sizing.DESIGN
+    emitters = design.limiter_emitters * design.limiter_pair_units
+    check_density(design.bias, emitters, design.limiter_current)
+    for outputs in (design.bias_outputs - 1, design.bias_outputs + 1):
+        with pytest.raises(LimiterError, match="must match"):
+            check_density(replace(design, bias_outputs=outputs).bias, emitters, design.limiter_current)
