@@ -221,8 +221,19 @@ def tail_lines(tail, mirror):
     return lines
 
 
+def pair_lines(emitters, units):
+    """Both pairs, each half drawn as units instances of Nx = emitters."""
+    lines = []
+    for pair, first, second in (("i", "bi", "p180"), ("q", "bq", "p270")):
+        for half, base in ((1, first), (2, second)):
+            for unit in range(units):
+                name = f"XQ{pair}{half}" + (f"_{unit}" if units > 1 else "")
+                lines.append(f"{name:8s}{f'c{pair}{half}':6s}{base:6s}t{pair}  vss npn13G2 Nx={emitters}")
+    return lines
+
+
 def deck(emitters, tail, bias_lines, offset=0.0, delay=0.0, measure_offset=False, waves="limiter.txt",
-         bias_figures=(), mirror=False):
+         bias_figures=(), mirror=False, units=1):
     stop = SETTLE + PERIODS / FREQUENCY
     lines = [f".param fin={FREQUENCY:g} drive={DRIVE:g}",
              "",
@@ -237,10 +248,7 @@ def deck(emitters, tail, bias_lines, offset=0.0, delay=0.0, measure_offset=False
              "* offsets in series with the first base of each pair",
              f"Voffi   p0    bi    dc {offset:g}",
              "Voffq   p90   bq    dc 0",
-             f"XQi1    ci1   bi    ti  vss npn13G2 Nx={emitters}",
-             f"XQi2    ci2   p180  ti  vss npn13G2 Nx={emitters}",
-             f"XQq1    cq1   bq    tq  vss npn13G2 Nx={emitters}",
-             f"XQq2    cq2   p270  tq  vss npn13G2 Nx={emitters}",
+             *pair_lines(emitters, units),
              *tail_lines(tail, mirror),
              "Vci1    vdd   ci1   0",
              "Vci2    vdd   ci2   0",
@@ -357,10 +365,15 @@ def simulate_mismatch(folder, name, body, names, corner, seed, includes=(), time
 
 
 def harmonics(folder, ppf, condition="tt", emitters=EMITTERS, tail=TAIL, bias=None, offset=0.0, delay=0.0,
-              seed=None, mirror=False, name="limiter"):
-    """One transient of the filter driving both pairs on ideal tails, collectors held at VDD."""
+              seed=None, mirror=False, name="limiter", units=1):
+    """One transient of the filter driving both pairs on ideal tails, collectors held at VDD.
+
+    Each half is units instances of Nx = emitters, as the pair is drawn.
+    """
     bias = bias if bias is not None else TrackingBias()
-    check_density(bias, emitters, tail)
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise LimiterError(f"units per half must be a whole number of at least 1, not {units!r}")
+    check_density(bias, emitters * units, tail)
     if SETTLE < 5 * COUPLING_TIME:
         raise LimiterError(f"settling of {SETTLE:g} s is under five coupling time constants")
     ppf = Path(ppf)
@@ -378,7 +391,7 @@ def harmonics(folder, ppf, condition="tt", emitters=EMITTERS, tail=TAIL, bias=No
     bias_lines, includes = bias.bench(folder)
     bias_figures = ("supply", "drop") if isinstance(bias, TrackingBias) else ()
     body = deck(emitters, tail, bias_lines, offset, delay, measure_offset=seed is not None, waves=waves.name,
-                bias_figures=bias_figures, mirror=mirror)
+                bias_figures=bias_figures, mirror=mirror, units=units)
     names = ["tail_i", "tail_q", "bias_quiescent", "collectors", "balance", "done", *bias_figures]
     if seed is not None:
         names += ["offset_i", "offset_q"]
