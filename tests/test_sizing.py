@@ -229,13 +229,13 @@ def fake_ngspice(tmp_path, monkeypatch):
 
 
 def test_freerun_log_with_a_missing_code_fails(tmp_path, fake_ngspice):
-    fake_ngspice.setenv("FAKE_LOG", str(CASES / "freerun_missing_code.log"))
+    fake_ngspice.setenv("FAKE_LOG", str(CASES / "freerun_missing_code.txt"))
     with pytest.raises(kitsim.KitError, match="f0_code5_ghz"):
         sizing.run_freerun(tmp_path, "tt", sizing.freerun_bench(), [], CODES)
 
 
 def test_garbled_freerun_log_fails(tmp_path, fake_ngspice):
-    fake_ngspice.setenv("FAKE_LOG", str(CASES / "freerun_garbled.log"))
+    fake_ngspice.setenv("FAKE_LOG", str(CASES / "freerun_garbled.txt"))
     with pytest.raises(kitsim.KitError, match="f0_code3_ghz"):
         sizing.run_freerun(tmp_path, "tt", sizing.freerun_bench(), [], CODES)
 
