@@ -151,6 +151,7 @@ import argparse
 import re
 import statistics
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -718,7 +719,15 @@ class Study:
     points: dict = field(default_factory=dict)
     sweeps: dict = field(default_factory=dict)
     samples: dict = field(default_factory=dict)
+    repeated: list = field(default_factory=list)
     seconds: float = math.nan
+
+
+# ngspice writes its notes to stderr and its figures to stdout, and the runner
+# reads both from one pipe, so a note can land inside a figure's line. Such a
+# run is repeated as it stands, because the interleaving changes from run to run.
+INTERLEAVED = re.compile(r"not a finite number \('[^']*Note:")
+ATTEMPTS    = 3
 
 
 class Pool:
@@ -727,9 +736,21 @@ class Pool:
     def __init__(self, jobs):
         self.executor = ThreadPoolExecutor(max_workers=max(1, jobs))
         self.futures = {}
+        self.repeated = []
+        self.lock = threading.Lock()
+
+    def attempt(self, key, function, *args, **keywords):
+        for attempt in range(1, ATTEMPTS + 1):
+            try:
+                return function(*args, **keywords)
+            except kitsim.KitError as error:
+                if attempt == ATTEMPTS or not INTERLEAVED.search(str(error)):
+                    raise
+                with self.lock:
+                    self.repeated.append(key)
 
     def submit(self, key, function, *args, **keywords):
-        self.futures[key] = self.executor.submit(function, *args, **keywords)
+        self.futures[key] = self.executor.submit(self.attempt, key, function, *args, **keywords)
 
     def result(self, key):
         return self.futures[key].result()
@@ -816,6 +837,7 @@ def run_study(folder, jobs, design=DESIGN):
         pool.close(failed=True)
         raise
     pool.close()
+    found.repeated = [" ".join(str(part) for part in key) for key in pool.repeated]
     found.seconds = time.monotonic() - start
     return found
 
@@ -1190,6 +1212,7 @@ def facts(study):
              "penalty_db": f"{phase_noise_penalty():.2f}", "harmonic": HARMONIC, "k": f"{LOCK_K:.4f}",
              "lock_row_pct": f"{LOCK_ROW * 100:g}", "limit_ma": f"{CURRENT_LIMIT * 1e3:g}",
              "tolerance_pct": f"{LOAD_TOLERANCE * 100:g}", "minutes": f"{study.seconds / 60:.1f}",
+             "repeated": listing(study.repeated),
              "unit_ua": f"{UNIT_CURRENT * 1e6:g}", "pmos_reference_ua": f"{design.bias.reference * 1e6:g}",
              "offsets_mv": listing(f"{offset * 1e3:g}" for offset in sorted(set(OFFSETS))),
              "drawn_units": design.limiter_pair_units, "drawn_emitters": design.limiter_emitters,

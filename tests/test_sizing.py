@@ -273,3 +273,35 @@ def test_load_constants_against_the_port(scale, expected):
     port = PortFigures("tt", sizing.CARRIER, 0.8, 1 / (resistance + 1 / (1j * omega * capacitance)))
 
     assert sizing.load_check(port) is expected
+
+
+def test_a_note_inside_a_figure_line_is_run_again():
+    calls = []
+
+    def run():
+        calls.append(1)
+        if len(calls) == 1:
+            raise kitsim.KitError("deck.sp:110: figure tail_q is not a finite number ('0.25133Note: Starting "
+                                  "dynamic gmin stepping')")
+        return 7
+
+    pool = sizing.Pool(1)
+    pool.submit(("limiter", "slow"), run)
+    assert pool.result(("limiter", "slow")) == 7
+    assert pool.repeated == [("limiter", "slow")]
+    pool.close()
+
+
+def test_other_kit_errors_are_not_run_again():
+    calls = []
+
+    def run():
+        calls.append(1)
+        raise kitsim.KitError("deck.sp:12: ngspice reported an error: timestep too small")
+
+    pool = sizing.Pool(1)
+    pool.submit("run", run)
+    with pytest.raises(kitsim.KitError, match="timestep"):
+        pool.result("run")
+    assert len(calls) == 1
+    pool.close()
