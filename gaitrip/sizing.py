@@ -150,8 +150,8 @@ DESIGN = Design()
 import argparse
 import re
 import statistics
+import os
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -719,15 +719,7 @@ class Study:
     points: dict = field(default_factory=dict)
     sweeps: dict = field(default_factory=dict)
     samples: dict = field(default_factory=dict)
-    repeated: list = field(default_factory=list)
     seconds: float = math.nan
-
-
-# ngspice writes its notes to stderr and its figures to stdout, and the runner
-# reads both from one pipe, so a note can land inside a figure's line. Such a
-# run is repeated as it stands, because the interleaving changes from run to run.
-INTERLEAVED = re.compile(r"not a finite number \('[^']*Note:")
-ATTEMPTS    = 3
 
 
 class Pool:
@@ -736,21 +728,9 @@ class Pool:
     def __init__(self, jobs):
         self.executor = ThreadPoolExecutor(max_workers=max(1, jobs))
         self.futures = {}
-        self.repeated = []
-        self.lock = threading.Lock()
-
-    def attempt(self, key, function, *args, **keywords):
-        for attempt in range(1, ATTEMPTS + 1):
-            try:
-                return function(*args, **keywords)
-            except kitsim.KitError as error:
-                if attempt == ATTEMPTS or not INTERLEAVED.search(str(error)):
-                    raise
-                with self.lock:
-                    self.repeated.append(key)
 
     def submit(self, key, function, *args, **keywords):
-        self.futures[key] = self.executor.submit(self.attempt, key, function, *args, **keywords)
+        self.futures[key] = self.executor.submit(function, *args, **keywords)
 
     def result(self, key):
         return self.futures[key].result()
@@ -837,7 +817,6 @@ def run_study(folder, jobs, design=DESIGN):
         pool.close(failed=True)
         raise
     pool.close()
-    found.repeated = [" ".join(str(part) for part in key) for key in pool.repeated]
     found.seconds = time.monotonic() - start
     return found
 
@@ -1212,7 +1191,6 @@ def facts(study):
              "penalty_db": f"{phase_noise_penalty():.2f}", "harmonic": HARMONIC, "k": f"{LOCK_K:.4f}",
              "lock_row_pct": f"{LOCK_ROW * 100:g}", "limit_ma": f"{CURRENT_LIMIT * 1e3:g}",
              "tolerance_pct": f"{LOAD_TOLERANCE * 100:g}", "minutes": f"{study.seconds / 60:.1f}",
-             "repeated": listing(study.repeated),
              "unit_ua": f"{UNIT_CURRENT * 1e6:g}", "pmos_reference_ua": f"{design.bias.reference * 1e6:g}",
              "offsets_mv": listing(f"{offset * 1e3:g}" for offset in sorted(set(OFFSETS))),
              "drawn_units": design.limiter_pair_units, "drawn_emitters": design.limiter_emitters,
@@ -1282,6 +1260,22 @@ def load_check(port):
 # Command line
 # -----------------------------------------------------------------------------
 
+# ngspice writes its notes to stderr and its figures to stdout, and the runner
+# reads both from one pipe. A note can then land inside a figure's line at the
+# same place on every run, so the children's stdout is made line-buffered with
+# coreutils' stdbuf library.
+STDBUF = (Path("/usr/libexec/coreutils/libstdbuf.so"), Path("/usr/lib/coreutils/libstdbuf.so"))
+
+
+def line_buffered(environment, libraries=STDBUF):
+    """Environment whose child processes write stdout a line at a time, unchanged where stdbuf is missing."""
+    library = next((path for path in libraries if path.is_file()), None)
+    if library is None:
+        return dict(environment)
+    preload = " ".join(part for part in (str(library), environment.get("LD_PRELOAD", "")) if part)
+    return dict(environment, LD_PRELOAD=preload, _STDBUF_O="L")
+
+
 SECTIONS = (("spiral", "Spiral at 30 GHz"), ("budget", "Node capacitance at 30 GHz, one tank node"),
             ("conductance", "Node conductance at 30 GHz, one tank node"),
             ("tank", "Loaded tank without negative resistance"), ("limiter", "Limiter, ideal tails"),
@@ -1305,6 +1299,7 @@ def main(argv=None):
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
 
+    os.environ.update(line_buffered(os.environ))
     try:
         # The datasheet names its commit, so fail before the runs rather than after
         commit = inductor.source_commit() if arguments.report else None

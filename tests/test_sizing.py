@@ -261,6 +261,11 @@ def test_wrong_pdk_root_fails(tmp_path, monkeypatch):
 
 def test_command_fails_clearly_without_the_kit(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    # main() sets these for its children, so they are put back afterwards
+    for name in ("LD_PRELOAD", "_STDBUF_O"):
+        monkeypatch.setenv(name, os.environ.get(name, ""))
+        if not os.environ[name]:
+            monkeypatch.delenv(name)
 
     assert sizing.main(["--folder", str(tmp_path / "work"), "--jobs", "1"]) == 1
     assert "models are missing" in capsys.readouterr().err
@@ -275,33 +280,12 @@ def test_load_constants_against_the_port(scale, expected):
     assert sizing.load_check(port) is expected
 
 
-def test_a_note_inside_a_figure_line_is_run_again():
-    calls = []
 
-    def run():
-        calls.append(1)
-        if len(calls) == 1:
-            raise kitsim.KitError("deck.sp:110: figure tail_q is not a finite number ('0.25133Note: Starting "
-                                  "dynamic gmin stepping')")
-        return 7
+def test_children_write_stdout_by_line(tmp_path):
+    library = tmp_path / "libstdbuf.so"
+    library.write_text("")
+    found = sizing.line_buffered({"LD_PRELOAD": "other.so", "PATH": "/bin"}, (tmp_path / "absent.so", library))
 
-    pool = sizing.Pool(1)
-    pool.submit(("limiter", "slow"), run)
-    assert pool.result(("limiter", "slow")) == 7
-    assert pool.repeated == [("limiter", "slow")]
-    pool.close()
-
-
-def test_other_kit_errors_are_not_run_again():
-    calls = []
-
-    def run():
-        calls.append(1)
-        raise kitsim.KitError("deck.sp:12: ngspice reported an error: timestep too small")
-
-    pool = sizing.Pool(1)
-    pool.submit("run", run)
-    with pytest.raises(kitsim.KitError, match="timestep"):
-        pool.result("run")
-    assert len(calls) == 1
-    pool.close()
+    assert found["_STDBUF_O"] == "L"
+    assert found["LD_PRELOAD"] == f"{library} other.so"
+    assert sizing.line_buffered({"PATH": "/bin"}, (tmp_path / "absent.so",)) == {"PATH": "/bin"}
