@@ -1196,6 +1196,23 @@ def facts(study):
              "drawn_units": design.limiter_pair_units, "drawn_emitters": design.limiter_emitters,
              "limiter_nx": design.limiter_emitters * design.limiter_pair_units}
 
+    # Tank against the budget
+    series = inductor.elements(design.spiral, CARRIER).inductance
+    total = node_capacitance(study, "tt") + study.banks["tt"].capacitance(nominal)
+    found["series_ph"] = f"{series * 1e12:.0f}"
+    found["budget_ghz"] = f"{1 / (2 * math.pi * math.sqrt(series * total)) / 1e9:.2f}"
+    found["tank_ghz"] = f"{study.tanks['tt'][nominal].frequency / 1e9:.2f}"
+
+    # Limiter on the mirror's units
+    ratios = {condition: min(study.mirrored[condition].i.i3, study.mirrored[condition].q.i3) /
+              min(study.limiters[condition].i.i3, study.limiters[condition].q.i3) for condition in CONDITIONS}
+    imbalance = {condition: abs(study.mirrored[condition].imbalance_db) for condition in CONDITIONS}
+    found["mirror_low"] = f"{min(ratios.values()):.2f}"
+    found["mirror_low_at"] = least(ratios)
+    found["mirror_high"] = f"{max(ratios.values()):.2f}"
+    found["mirror_imbalance"] = f"{max(imbalance.values()):.1f}"
+    found["mirror_imbalance_at"] = greatest(imbalance)
+
     # Lock range
     locks = {condition: lock(study, condition) for condition in CONDITIONS}
     ranges = {condition: found_lock.range for condition, found_lock in locks.items() if found_lock}
