@@ -174,6 +174,7 @@ LOCK_K          = 2 / math.pi
 HARMONIC        = 3
 LEAD            = 90.0          # deg of Q on I when the ring turns the intended way
 LEAD_TOLERANCE  = 45.0
+START_SWING     = 10.0          # mV-pk differential; under it a ring that crosses zero is only ringing down
 SAG             = 0.02          # output current fall that marks a mirror's saturation voltage
 CURRENT_LIMIT   = 10e-3         # A, the core_current row
 LOCK_ROW        = 0.06          # full lock range of the lock_range row
@@ -495,7 +496,8 @@ def freerun_codes(condition, figures, codes):
         values = [float(figures[name]) for name in freerun_names([code])]
         if not all(math.isfinite(value) for value in values):
             raise SizingError(f"freerun at {condition}: code {code} has a figure that is not a number")
-        found.append(Oscillation(code, *values))
+        f0, lead, swing = values
+        found.append(Oscillation(code, f0, lead, swing, started=swing >= START_SWING))
     return found
 
 

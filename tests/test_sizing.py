@@ -189,6 +189,14 @@ def test_straddle():
     assert not ring((31.0, 30.5)).straddles()
 
 
+def test_a_ring_that_only_rings_down_has_not_started():
+    figures = {name: 1.0 if name.startswith("swing") else 90.0 for name in sizing.freerun_names([0, 1])}
+    figures["swing_code1_mvpk"] = 400.0
+    found = sizing.freerun_codes("tt", figures, [0, 1])
+
+    assert not found[0].started and found[1].started
+
+
 def test_missing_code_in_the_figures_fails():
     figures = {name: 1.0 for name in sizing.freerun_names(CODES) if "code5_" not in name}
     with pytest.raises(SizingError, match="code 5"):
