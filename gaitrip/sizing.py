@@ -1279,22 +1279,6 @@ def load_check(port):
 # Command line
 # -----------------------------------------------------------------------------
 
-# ngspice writes its notes to stderr and its figures to stdout, and the runner
-# reads both from one pipe. A note can then land inside a figure's line at the
-# same place on every run, so the children's stdout is made line-buffered with
-# coreutils' stdbuf library.
-STDBUF = (Path("/usr/libexec/coreutils/libstdbuf.so"), Path("/usr/lib/coreutils/libstdbuf.so"))
-
-
-def line_buffered(environment, libraries=STDBUF):
-    """Environment whose child processes write stdout a line at a time, unchanged where stdbuf is missing."""
-    library = next((path for path in libraries if path.is_file()), None)
-    if library is None:
-        return dict(environment)
-    preload = " ".join(part for part in (str(library), environment.get("LD_PRELOAD", "")) if part)
-    return dict(environment, LD_PRELOAD=preload, _STDBUF_O="L")
-
-
 SECTIONS = (("spiral", "Spiral at 30 GHz"), ("budget", "Node capacitance at 30 GHz, one tank node"),
             ("conductance", "Node conductance at 30 GHz, one tank node"),
             ("tank", "Loaded tank without negative resistance"), ("limiter", "Limiter, ideal tails"),
@@ -1318,7 +1302,6 @@ def main(argv=None):
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
 
-    os.environ.update(line_buffered(os.environ))
     try:
         # The datasheet names its commit, so fail before the runs rather than after
         commit = inductor.source_commit() if arguments.report else None

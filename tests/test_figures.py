@@ -174,6 +174,30 @@ def test_timeout_fails(tmp_path):
         run_ngspice(deck, cwd=tmp_path, timeout_s=0.5, names=["vout"])
 
 
+def fake_ngspice(folder, stdout, stderr):
+    """A stand-in simulator that writes stdout and stderr interleaved, unbuffered."""
+    script = folder / "fake-ngspice"
+    lines = ["#!/usr/bin/env python3", "import sys"]
+    for stream, text in (("stdout", stdout[0]), ("stderr", stderr), ("stdout", stdout[1])):
+        lines.append(f"sys.{stream}.write({text!r}); sys.{stream}.flush()")
+    script.write_text("\n".join(lines) + "\n")
+    script.chmod(0o755)
+    return str(script)
+
+
+def test_note_on_stderr_does_not_split_a_figure(tmp_path):
+    deck = write_deck(tmp_path, DIVIDER_DECK)
+    simulator = fake_ngspice(tmp_path, ("vout = 0.", "5\n"), "Note: Starting dynamic gmin stepping\n")
+    assert run_ngspice(deck, cwd=tmp_path, names=["vout"], ngspice=simulator) == {"vout": 0.5}
+
+
+def test_error_on_stderr_fails(tmp_path):
+    deck = write_deck(tmp_path, DIVIDER_DECK)
+    simulator = fake_ngspice(tmp_path, ("vout = 0.5\n", ""), "Error: no such vector vout2\n")
+    with pytest.raises(FigureError, match="stderr line 1"):
+        run_ngspice(deck, cwd=tmp_path, names=["vout"], ngspice=simulator)
+
+
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------

@@ -269,12 +269,6 @@ def test_wrong_pdk_root_fails(tmp_path, monkeypatch):
 
 def test_command_fails_clearly_without_the_kit(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    # main() sets these for its children, so they are put back afterwards
-    for name in ("LD_PRELOAD", "_STDBUF_O"):
-        monkeypatch.setenv(name, os.environ.get(name, ""))
-        if not os.environ[name]:
-            monkeypatch.delenv(name)
-
     assert sizing.main(["--folder", str(tmp_path / "work"), "--jobs", "1"]) == 1
     assert "models are missing" in capsys.readouterr().err
 
@@ -286,14 +280,3 @@ def test_load_constants_against_the_port(scale, expected):
     port = PortFigures("tt", sizing.CARRIER, 0.8, 1 / (resistance + 1 / (1j * omega * capacitance)))
 
     assert sizing.load_check(port) is expected
-
-
-
-def test_children_write_stdout_by_line(tmp_path):
-    library = tmp_path / "libstdbuf.so"
-    library.write_text("")
-    found = sizing.line_buffered({"LD_PRELOAD": "other.so", "PATH": "/bin"}, (tmp_path / "absent.so", library))
-
-    assert found["_STDBUF_O"] == "L"
-    assert found["LD_PRELOAD"] == f"{library} other.so"
-    assert sizing.line_buffered({"PATH": "/bin"}, (tmp_path / "absent.so",)) == {"PATH": "/bin"}

@@ -151,7 +151,7 @@ def run_ngspice(deck_path, *, cwd=None, timeout_s=300.0, names=(),
             env=environment,
             stdin=subprocess.DEVNULL,
             stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
+            stderr=subprocess.PIPE,
             timeout=timeout_s,
         )
     except FileNotFoundError as error:
@@ -167,12 +167,22 @@ def run_ngspice(deck_path, *, cwd=None, timeout_s=300.0, names=(),
             f"{source}: cannot start {ngspice} ({error})"
         ) from error
 
+    # ngspice writes its notes to stderr, which could land inside a figure's
+    # line on a shared pipe, so figures come from stdout alone and errors are
+    # looked for in both.
     output = result.stdout.decode("utf-8", errors="replace")
+    errors = result.stderr.decode("utf-8", errors="replace")
     if result.returncode != 0:
-        tail = "\n".join(output.strip().splitlines()[-5:])
+        tail = "\n".join((output + "\n" + errors).strip().splitlines()[-5:])
         raise FigureError(
             f"{source}: {ngspice} exited with code {result.returncode}\n{tail}"
         )
+    for number, line in enumerate(errors.splitlines(), start=1):
+        if any(pattern.search(line) for pattern in NGSPICE_ERROR_PATTERNS):
+            raise FigureError(
+                f"{source}: stderr line {number}: ngspice reported an error: "
+                f"{line.strip()}"
+            )
     return read_figures(output, names, source=source)
 
 
