@@ -78,7 +78,7 @@ The findings of the first review are listed in the table below.
      - high
      - An injector with its emitters at VSS gives h = I3/I1 of 0.30 to 0.37, and sized for 6 % of lock range at slow it misses the 10 GHz rejection by about 18 dB at fast.
      - The limiter is a differential pair with a tail from the IBIAS mirrors, switched fully at the smallest PPF output, so I1 and I3 hold over the corners.
-     - Sizing code printing h, I1, I3 and current per corner (``study:sizing``). Rows ``lock_range`` and ``reject_10g``.
+     - ``make sizing`` printing h, I1, I3 and current per condition (Section 1.6). Rows ``lock_range`` and ``reject_10g``.
      - 4, 6
    * - R2
      - high
@@ -303,6 +303,81 @@ leaves after the limiter and the I/Q error of the ring, needs the tripler
   (the four npn13G2 of the limiter load). They stay in the bench until the
   limiter is drawn in step 4.
 
+1.6 Sizing and the tripler schematic
+====================================
+
+The first part of step 4 built the sizing code (``gaitrip/sizing.py``, whose
+``make sizing`` writes ``doc/sizing.rst``), the tripler's schematic
+(``blocks/tripler.py`` with ``templates/tripler.spice.j2``), the band bank's
+schematic, the limiter's base bias and the ``freerun`` bench, which
+``signoff run signoff/tripler.toml`` runs in CI at tt, slow and fast. The
+figures below come from ``make sizing`` at the commit that ``doc/sizing.rst``
+names, and from ``make crossings`` (``signoff run
+signoff/tripler_crossings.toml``) at commit 5f41e69. The list below gives the
+run or test of this part that covers each finding it bears on, or the step
+that will.
+
+* R1 is covered in part by the limiter tables of ``make sizing``, which print
+  I1, I3, h and the tail node at the seven conditions. With ideal tails h is
+  0.198 at slow and 0.266 to 0.286 at fast. With the 24 mirror units on the
+  tail, whose drain capacitance holds the tail node at 20 GHz, I1 rises and
+  h falls to 0.075 at slow, so the limiter is no longer current-fed. The rows
+  ``lock_range`` and ``reject_10g`` need the lock and locked benches (the
+  next two parts of step 4), and D1 and D2 of Section 3 show both short.
+* R2 is covered by ``freerun``. The ring starts at every band code at the
+  three corners in CI and at the four crossings, always with Q leading I, and
+  the code range straddles 30 GHz everywhere. The codes nearest 30 GHz are 7
+  at tt, 4 at slow, 11 at fast, 5 at slow_cold, 11 at fast_hot_low and 7 at
+  both passives crossings, so none is an end code. The edge rows wait for the
+  lock bench.
+* R3 is covered in part by the I3 imbalance of ``make sizing``. The limiter
+  does not remove the filter's amplitude split: 1.5 dB at slow with ideal
+  tails, and up to 4.0 dB at the crossings with the mirror on the tail. The
+  ``iq_error`` row waits for the locked bench.
+* R5 is covered by the tank tables of ``make sizing``. The spiral is 401 pH at
+  Q 15.3 (13.9 at slow), the node holds 46.5 fF at tt without the bank, and
+  the free-running swing at the code nearest 30 GHz is 361 to 434 mV-pk at
+  the three corners.
+* B2 is covered by the bank table of ``make sizing``. The kit's switch gives
+  402 to 621 fs of Ron times Coff, the four-bit bank steps about 1.0 to 1.1 %
+  per code, its floor is 22.7 to 25.1 fF and its own Q at the top code is 7.8
+  at slow. The ``bank_q`` and ``bank_step`` rows of the cell wait for its
+  layout (step 5). D3 of Section 3 finds the locked run at fast reaching the
+  top code.
+* S3 is covered by ``freerun``, whose inputs are held at zero, and by the
+  offset budget of ``make sizing`` (15.1 mV at slow for 20 dB at the modelled
+  Q_T, against 10.3 mV for the worst of 40 mismatch samples of the limiter
+  pair). The supplies, IBIAS and the band pins are DC in the operating point,
+  because the tail mirror's gate takes about 0.35 µs to charge, and Section 3
+  gives the reasons. The ``reject_20g`` rows wait for the locked bench.
+* S4 is covered by ``tests/test_tripler.py``
+  (``test_lagging_stage_takes_the_leading_input_phase``), which holds the I
+  limiter on P0 and P180 and the Q limiter on P270 and P90 while Q leads I,
+  and by the lead that ``freerun`` prints at every code (87° to 92°). The
+  signed I/Q phase of the locked bench will cover it on the ring.
+* C1 is covered by the headroom table of ``make sizing``, which gives every
+  tail node at the seven conditions against the mirror's own saturation
+  voltage (where one unit's current has fallen by 2 %). The limiter's base
+  follows VBE through the new bias network, and its tail node is 0.26 V at
+  tt and 0.20 V at slow_cold, against 0.06 V with the study's VDD − 0.2 V. The
+  table still flags the limiter tails at or under the knee at tt, slow,
+  slow_cold and passives_high, the bias PMOS outputs out of saturation at
+  every condition, and the cross and coupling tails under it at slow_cold
+  (D4). The crossing runs of the lock and locked benches come with those
+  benches.
+
+The sizing runs found three more points. The loaded tank's Q_T without the
+negative resistance is only 3.5 to 4.0, because the coupling pair's
+collector-base capacitance works against R1 and R2 and the limiter's against
+the filter (0.81 and 0.79 mS at tt, against 0.86 mS for the spiral), so the
+formula gives 3.4 to 4.5 % of lock range at the nominal code. These are
+small-signal losses, and the transistor lock range of the next parts decides.
+``doc/limiter.rst`` gives the limiter's own characterisation with its bias
+network. ngspice's notes on stderr once split a figure's line on the shared
+pipe of the runner, so ``gaitrip/measure/figures.py`` now reads figures from
+stdout alone and looks for errors in both streams
+(``tests/test_figures.py``).
+
 ------------------------------------------
 2 Cases from the second review of the plan
 ------------------------------------------
@@ -310,8 +385,8 @@ leaves after the limiter and the I/Q error of the ring, needs the tripler
 The second review of the plan has one case so far. It was found by reading
 the plan, without simulation.
 
-2.1 Case 1, the crossings run only the free-running bench
-=========================================================
+2.1 Case C1, the crossings run only the free-running bench
+==========================================================
 
 "gaitrip: 30 GHz Quadrature Injection-Locked Tripler on SG13G2" (Section 1.2)
 runs each block's shortest bench once at the crossings. For the tripler that
@@ -325,14 +400,15 @@ injected current collapses, and the lock range narrows or lock is lost.
 ``freerun`` still oscillates at that crossing and the three signed-off corners
 pass, so the crossing run as planned would not show the failure.
 
-The tripler is not built yet (step 4 onwards), and nothing was simulated for
-it. The rule is carried into the plan of the crossing study. At every crossing
+When the case was written the tripler was not built, and nothing was
+simulated for it. The rule is carried into the plan of the crossing study. At every crossing
 the ``lock`` and ``locked`` benches run with their binding rows, not only
 ``freerun``, and the limiter's tail voltage at slow_cold is added to the
 headroom table of the sizing code. The case is open and is listed on the
 pending list under ``study:crossings``, whose reason now names the ``lock`` and
-``locked`` benches. The headroom entry belongs to step 4
-and the crossing runs to step 7.
+``locked`` benches. The headroom entry is in the sizing
+code of step 4 (Section 1.6), and the crossing runs of the lock and locked
+benches come with those benches.
 
 ------------------------------------
 3 Review of the sizing and schematic

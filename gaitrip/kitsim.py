@@ -63,14 +63,20 @@ def kit_root():
     return folder
 
 
-def header(corner):
-    """Model sections, temperature and vdd of one condition, as signoff writes them."""
+def header(corner, seed=None):
+    """Model sections, temperature and vdd of one condition, as signoff writes them.
+
+    A seed draws one mismatch sample: the mismatch sections, and the seed as an option.
+    """
     corner = condition(corner) if isinstance(corner, str) else corner
     models = kit_root() / "models"
-    sections = (("MOSlv", f"mos_{corner.mos}"), ("RES", f"res_{corner.res}"), ("CAP", f"cap_{corner.cap}"),
-                ("HBT", f"hbt_{corner.hbt}"), ("DIO", f"dio_{corner.mos if corner.mos in ('ss', 'ff') else 'tt'}"))
+    end = "_mismatch" if seed is not None else ""
+    sections = (("MOSlv", f"mos_{corner.mos}{end}"), ("RES", f"res_{corner.res}{end}"), ("CAP", f"cap_{corner.cap}{end}"),
+                ("HBT", f"hbt_{corner.hbt}{end}"), ("DIO", f"dio_{corner.mos if corner.mos in ('ss', 'ff') else 'tt'}"))
     lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections]
     lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"
 
 
@@ -86,7 +92,7 @@ def spiceinit():
 # Runs
 # -----------------------------------------------------------------------------
 
-def simulate(folder, name, body, names, corner="tt", includes=(), timeout_s=600):
+def simulate(folder, name, body, names, corner="tt", includes=(), timeout_s=600, seed=None):
     """Run one deck at one condition; body holds the circuit and a .control block that prints "name = value"."""
     corner = condition(corner) if isinstance(corner, str) else corner
     folder = Path(folder)
@@ -95,10 +101,11 @@ def simulate(folder, name, body, names, corner="tt", includes=(), timeout_s=600)
     missing = [str(path) for path in includes if not Path(path).is_file()]
     if missing:
         raise KitError(f"{name}: include file missing: {', '.join(missing)}")
-    lines = [f"* {name} ({corner.name})", header(corner).rstrip()]
+    sample = f", seed {seed}" if seed is not None else ""
+    lines = [f"* {name} ({corner.name}{sample})", header(corner, seed).rstrip()]
     lines += [f".include {Path(path).resolve()}" for path in includes]
     lines += [body.rstrip(), ".end", ""]
-    deck = folder / f"{name}_{corner.name}.sp"
+    deck = folder / (f"{name}_{corner.name}.sp" if seed is None else f"{name}_{corner.name}_seed{seed}.sp")
     deck.write_text("\n".join(lines))
     try:
         return run_ngspice(deck.name, cwd=folder, names=names, timeout_s=timeout_s)

@@ -140,7 +140,7 @@ def test_measured_offset_balances_the_pair(tmp_path, ppf):
 
 
 def test_mismatch_header_names_the_mismatch_sections():
-    text = limiter.mismatch_header(kitsim.condition("slow"), 7)
+    text = kitsim.header(kitsim.condition("slow"), seed=7)
 
     for section in ("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch", "hbt_wcs_mismatch", "dio_ss"):
         assert section in text

@@ -12,7 +12,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kitsim, templates
-from ..measure.figures import FigureError, run_ngspice
 from ..measure.quadrature import WaveformError, phasor, read_wrdata, window, wrap
 from ..primitives.ppf_array import cmim_capacitance, positive, rppd_resistance
 
@@ -334,36 +333,6 @@ def analyse(path, start=SETTLE, stop=SETTLE + PERIODS / FREQUENCY):
 # Kit runs
 # -----------------------------------------------------------------------------
 
-def mismatch_header(corner, seed):
-    """Mismatch sections of one condition's models; kitsim.header writes only the plain ones."""
-    models = kitsim.kit_root() / "models"
-    sections = (("MOSlv", f"mos_{corner.mos}_mismatch"), ("RES", f"res_{corner.res}_mismatch"),
-                ("CAP", f"cap_{corner.cap}_mismatch"), ("HBT", f"hbt_{corner.hbt}_mismatch"),
-                ("DIO", f"dio_{corner.mos if corner.mos in ('ss', 'ff') else 'tt'}"))
-    lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections]
-    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".option seed={seed}"]
-    return "\n".join(lines) + "\n"
-
-
-def simulate_mismatch(folder, name, body, names, corner, seed, includes=(), timeout_s=600):
-    """kitsim.simulate with the mismatch sections and a fixed seed."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kitsim.spiceinit())
-    missing = [str(path) for path in includes if not Path(path).is_file()]
-    if missing:
-        raise kitsim.KitError(f"{name}: include file missing: {', '.join(missing)}")
-    lines = [f"* {name} ({corner.name} mismatch, seed {seed})", mismatch_header(corner, seed).rstrip()]
-    lines += [f".include {Path(path).resolve()}" for path in includes]
-    lines += [body.rstrip(), ".end", ""]
-    deck_path = folder / f"{name}_{corner.name}_seed{seed}.sp"
-    deck_path.write_text("\n".join(lines))
-    try:
-        return run_ngspice(deck_path.name, cwd=folder, names=names, timeout_s=timeout_s)
-    except FigureError as error:
-        raise kitsim.KitError(str(error)) from error
-
-
 def harmonics(folder, ppf, condition="tt", emitters=EMITTERS, tail=TAIL, bias=None, offset=0.0, delay=0.0,
               seed=None, mirror=False, name="limiter", units=1):
     """One transient of the filter driving both pairs on ideal tails, collectors held at VDD.
@@ -395,7 +364,7 @@ def harmonics(folder, ppf, condition="tt", emitters=EMITTERS, tail=TAIL, bias=No
     names = ["tail_i", "tail_q", "bias_quiescent", "collectors", "balance", "done", *bias_figures]
     if seed is not None:
         names += ["offset_i", "offset_q"]
-        figures = simulate_mismatch(folder, name, body, names, corner, seed, [ppf, *includes])
+        figures = kitsim.simulate(folder, name, body, names, corner, [ppf, *includes], seed=seed)
     else:
         figures = kitsim.simulate(folder, name, body, names, corner, [ppf, *includes])
 
