@@ -17,6 +17,13 @@ of its collector current injection-locks the ring at 30 GHz. Its fundamental
 and second harmonic reach the output through the tank and must stay 20 dB
 under the carrier.
 
+The figures of this datasheet are those of the characterisation point above,
+the point of the plan's feasibility study. The tripler's schematic uses two
+Nx = 1 units per half on 1.2 mA, with the bias network's diode at 300 µA (a
+100 µA reference and three PMOS outputs) on an 833 Ω drop, so that the diode
+still runs at the limiter's emitter density. Its figures are in
+``doc/sizing.rst``.
+
 The bases are biased through the filter from its BIAS pin. A fixed BIAS of
 VDD − 0.2 V leaves the limiter's tail at 0.08 V at slow_cold, where the mirror
 is in triode. BIAS is therefore made one VBE above a fixed drop by the
