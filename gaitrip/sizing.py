@@ -175,7 +175,8 @@ HARMONIC        = 3
 LEAD            = 90.0          # deg of Q on I when the ring turns the intended way
 LEAD_TOLERANCE  = 45.0
 START_SWING     = 10.0          # mV-pk differential; under it a ring that crosses zero is only ringing down
-SAG             = 0.02          # output current fall that marks a mirror's saturation voltage
+SAG             = 0.02          # fall under the saturation line that marks a mirror's saturation voltage
+SPAN            = 0.2           # V above V_GS over which the saturation line is drawn
 CURRENT_LIMIT   = 10e-3         # A, the core_current row
 LOCK_ROW        = 0.06          # full lock range of the lock_range row
 LOAD_TOLERANCE  = 0.05
@@ -532,11 +533,15 @@ def run_freerun_code(folder, condition, code, includes):
 # Mirror saturation and the tripler's operating point
 # -----------------------------------------------------------------------------
 
-def saturation_voltage(voltages, currents, reference, sag=SAG):
-    """Drain voltage under the reference where the output current has fallen by sag from its value there."""
+def saturation_voltage(voltages, currents, reference, sag=SAG, span=SPAN):
+    """Drain voltage where the output current falls sag under its saturation line.
+
+    The line runs through the currents at the reference's own gate voltage and span above it, so the
+    output's slope there (channel-length modulation) is not taken for a loss of saturation.
+    """
     points = sorted(zip(voltages, currents))
-    if len(points) < 2 or not points[0][0] <= reference <= points[-1][0]:
-        raise SizingError(f"the sweep does not cover the reference of {reference:.4f} V")
+    if len(points) < 2 or not points[0][0] <= reference <= reference + span <= points[-1][0]:
+        raise SizingError(f"the sweep does not cover {reference:.4f} V to {reference + span:.4f} V")
 
     def current_at(voltage):
         for (v0, i0), (v1, i1) in zip(points, points[1:]):
@@ -544,15 +549,22 @@ def saturation_voltage(voltages, currents, reference, sag=SAG):
                 return i0 + (i1 - i0) * (voltage - v0) / (v1 - v0) if v1 > v0 else i0
         raise SizingError(f"no sweep point at {voltage:.4f} V")
 
-    level = (1 - sag) * current_at(reference)
-    if level <= 0:
+    low, high = current_at(reference), current_at(reference + span)
+    if low <= 0:
         raise SizingError("the output carries no current at the reference voltage")
-    trace = [point for point in points if point[0] < reference] + [(reference, current_at(reference))]
+    slope = (high - low) / span
+
+    def shortfall(voltage, current):
+        return current - (1 - sag) * (low + slope * (voltage - reference))
+
+    trace = [point for point in points if point[0] < reference] + [(reference, low)]
     for index in range(len(trace) - 1, 0, -1):
         (v0, i0), (v1, i1) = trace[index - 1], trace[index]
-        if i0 <= level:
-            return v0 + (v1 - v0) * (level - i0) / (i1 - i0)
-    raise SizingError(f"the output current stays above {level:.4g} A down to {points[0][0]:.3f} V")
+        f0, f1 = shortfall(v0, i0), shortfall(v1, i1)
+        if f0 <= 0:
+            return v0 + (v1 - v0) * f0 / (f0 - f1) if f0 != f1 else v0
+    raise SizingError(f"the output current stays within {sag:.0%} of its saturation line down to "
+                      f"{points[0][0]:.3f} V")
 
 
 def saturation_deck(design, condition, waves):
@@ -1189,7 +1201,7 @@ def facts(study):
              "conditions": listing(CONDITIONS), "signed_off": listing(SIGNED_OFF), "samples": SAMPLES,
              "offset_conditions": listing(OFFSET_CONDITIONS), "sweep": SWEEP,
              "sweep_start_ghz": f"{SWEEP[0] / 1e9:g}", "sweep_stop_ghz": f"{SWEEP[1] / 1e9:g}",
-             "sweep_points": SWEEP[2], "lead_tolerance": f"{LEAD_TOLERANCE:g}", "sag_pct": f"{SAG * 100:g}",
+             "sweep_points": SWEEP[2], "lead_tolerance": f"{LEAD_TOLERANCE:g}", "sag_pct": f"{SAG * 100:g}", "span_mv": f"{SPAN * 1000:g}",
              "penalty_db": f"{phase_noise_penalty():.2f}", "harmonic": HARMONIC, "k": f"{LOCK_K:.4f}",
              "lock_row_pct": f"{LOCK_ROW * 100:g}", "limit_ma": f"{CURRENT_LIMIT * 1e3:g}",
              "tolerance_pct": f"{LOAD_TOLERANCE * 100:g}", "minutes": f"{study.seconds / 60:.1f}",

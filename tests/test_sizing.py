@@ -112,21 +112,51 @@ def test_bank_step_is_the_square_root_of_the_capacitance_ratio():
 # -----------------------------------------------------------------------------
 
 def test_saturation_voltage_of_a_tanh_output():
-    # I = I0 tanh(V / 0.1) falls 2 % under I(0.5 V) at 0.1 atanh(0.98 tanh(5))
+    # I = I0 tanh(V / 0.1): the saturation line runs through I(0.5) and I(0.7), and the knee is where
+    # tanh(V / 0.1) = 0.98 (tanh 5 + (tanh 7 - tanh 5) (V - 0.5) / 0.2), solved here by bisection
     voltages = [index * 1e-3 for index in range(1201)]
     currents = [50e-6 * math.tanh(voltage / 0.1) for voltage in voltages]
 
-    assert saturation_voltage(voltages, currents, 0.5) == pytest.approx(0.1 * math.atanh(0.98 * math.tanh(5)),
-                                                                      abs=1e-5)
-    assert saturation_voltage(voltages, currents, 0.5) == pytest.approx(0.2295, abs=1e-3)
+    def gap(voltage):
+        line = math.tanh(5) + (math.tanh(7) - math.tanh(5)) * (voltage - 0.5) / 0.2
+        return math.tanh(voltage / 0.1) - 0.98 * line
+
+    low, high = 0.1, 0.4
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (low, middle) if gap(middle) > 0 else (middle, high)
+    assert saturation_voltage(voltages, currents, 0.5) == pytest.approx(low, abs=1e-5)
+    assert saturation_voltage(voltages, currents, 0.5) == pytest.approx(0.2292, abs=1e-3)
+
+
+def test_saturation_voltage_ignores_the_output_slope():
+    # The same tanh knee with 20 %/V of channel-length modulation: the old reading (2 % under the
+    # current at V_GS) moved the knee up to where the slope alone had cost 2 %.
+    voltages = [index * 1e-3 for index in range(1201)]
+    for slope in (0.0, 0.2, 0.5):
+        currents = [50e-6 * math.tanh(voltage / 0.1) * (1 + slope * voltage) for voltage in voltages]
+        found = saturation_voltage(voltages, currents, 0.5)
+        assert found == pytest.approx(0.2295, abs=2e-3)
+
+
+def test_saturation_voltage_just_past_the_sag():
+    # A straight line that drops 1.9 % or 2.1 % under its extension at 0 V: only the deeper one has a knee
+    voltages = [index * 1e-3 for index in range(1001)]
+    for drop, has_knee in ((0.019, False), (0.021, True)):
+        currents = [1e-5 * (1 - drop * max(0.0, 0.1 - voltage) / 0.1) for voltage in voltages]
+        if has_knee:
+            assert saturation_voltage(voltages, currents, 0.5) < 0.01
+        else:
+            with pytest.raises(SizingError, match="stays within"):
+                saturation_voltage(voltages, currents, 0.5)
 
 
 def test_saturation_voltage_needs_the_fall_and_the_reference():
     voltages = [index * 0.01 for index in range(101)]
-    with pytest.raises(SizingError, match="stays above"):
+    with pytest.raises(SizingError, match="stays within"):
         saturation_voltage(voltages, [1e-5] * 101, 0.5)
     with pytest.raises(SizingError, match="does not cover"):
-        saturation_voltage(voltages, [1e-5] * 101, 1.5)
+        saturation_voltage(voltages, [1e-5] * 101, 0.9)
 
 
 def test_saturation_run_at_tt(tmp_path):
