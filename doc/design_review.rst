@@ -357,26 +357,37 @@ that will.
   signed I/Q phase of the locked bench will cover it on the ring.
 * C1 is covered by the headroom table of ``make sizing``, which gives every
   tail node at the seven conditions against the mirror's own saturation
-  voltage (where one unit's current has fallen by 2 %). The limiter's base
-  follows VBE through the new bias network, and its tail node is 0.26 V at
-  tt and 0.20 V at slow_cold, against 0.06 V with the study's VDD − 0.2 V. The
-  table still flags the limiter tails at or under the knee at tt, slow,
-  slow_cold and passives_high, the bias PMOS outputs out of saturation at
-  every condition, and the cross and coupling tails under it at slow_cold
-  (D4). The crossing runs of the lock and locked benches come with those
-  benches.
+  voltage, where one unit's current falls 2 % under its saturation line
+  (0.125 to 0.173 V for the NMOS units). The limiter's base follows VBE
+  through the new bias network, and its tail node is 0.26 V at tt and 0.20 V
+  at slow_cold, against 0.06 V with the study's VDD − 0.2 V. Every NMOS tail
+  is above its saturation voltage, the tightest being the limiter's at
+  slow_cold with 41 mV of margin. The bias network's PMOS outputs are under
+  theirs at every condition (0.05 to 0.13 V of headroom against 0.16 to
+  0.22 V), so they feed the diode as resistors rather than as current
+  sources (D4). The crossing runs of the lock and locked benches come with
+  those benches.
 
-The sizing runs found three more points. The loaded tank's Q_T without the
-negative resistance is only 3.5 to 4.0, because the coupling pair's
-collector-base capacitance works against R1 and R2 and the limiter's against
-the filter (0.81 and 0.79 mS at tt, against 0.86 mS for the spiral), so the
-formula gives 3.4 to 4.5 % of lock range at the nominal code. These are
-small-signal losses, and the transistor lock range of the next parts decides.
+The sizing runs found the points in the list below.
+
+* The loaded tank's Q_T without the negative resistance is only 3.5 to 4.0,
+  because the coupling pair's collector-base capacitance works against R1 and
+  R2 and the limiter's against the filter (0.81 and 0.79 mS at tt, against
+  0.86 mS for the spiral). The formula therefore gives 3.4 to 4.5 % of lock
+  range at the nominal code. These are small-signal losses, and the transistor
+  lock range of the next parts decides.
+* ngspice's notes on stderr once split a figure's line on the runner's shared
+  pipe, at the same place on every run. ``gaitrip/measure/figures.py`` now
+  reads figures from stdout alone and looks for errors in both streams
+  (``tests/test_figures.py``).
+* The first report's headroom table took the knee as a 2 % fall under the
+  current at V_GS. That counted the output's own slope as a loss of
+  saturation and flagged every limiter tail. The saturation line now carries
+  the slope, and ``tests/test_sizing.py`` holds the knee of a tanh output with
+  0 to 50 %/V of slope at one value.
+
 ``doc/limiter.rst`` gives the limiter's own characterisation with its bias
-network. ngspice's notes on stderr once split a figure's line on the shared
-pipe of the runner, so ``gaitrip/measure/figures.py`` now reads figures from
-stdout alone and looks for errors in both streams
-(``tests/test_figures.py``).
+network, at the point of the plan's study.
 
 ------------------------------------------
 2 Cases from the second review of the plan
