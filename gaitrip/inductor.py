@@ -261,14 +261,9 @@ def table(commit):
         rows.append((spiral.turns, spiral.width, spiral.spacing, spiral.inner, spiral.outer, result.inductance_ph,
                      result.resistance, result.q, values.oxide_c * 2e15, self_resonance(spiral) / 1e9))
     head = ("Turns", "w (um)", "s (um)", "d (um)", "Outer (um)", "L (pH)", "R (ohm)", "Q", "Cox (fF)", "SRF (GHz)")
-    cells = [head] + [(f"{a}", f"{b:g}", f"{c:g}", f"{d:g}", f"{e:.1f}", f"{f:.0f}", f"{g:.2f}", f"{h:.1f}", f"{i:.1f}", f"{j:.0f}")
-                      for a, b, c, d, e, f, g, h, i, j in rows]
-    widths = [max(len(row[column]) for row in cells) for column in range(len(head))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(head, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in cells[1:]]
-    lines.append(rule)
-    return templates.render("spiral_table.rst.j2", table="\n".join(lines), commit=commit)
+    cells = [(f"{a}", f"{b:g}", f"{c:g}", f"{d:g}", f"{e:.1f}", f"{f:.0f}", f"{g:.2f}", f"{h:.1f}", f"{i:.1f}", f"{j:.0f}")
+             for a, b, c, d, e, f, g, h, i, j in rows]
+    return templates.render("spiral_table.rst.j2", table=templates.simple_table(head, cells), commit=commit)
 
 
 def source_commit():

@@ -2,17 +2,29 @@
 # sizing.py                Tripler sizing from the kit models
 # -----------------------------------------------------------------------------
 
+import argparse
 import math
+import re
+import statistics
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from pathlib import Path
 
+from . import inductor, kitsim, templates
+from .characterise import bank as banks
+from .characterise import limiter, mixer_port, switch
 from .characterise.limiter import TrackingBias
 from .inductor import Spiral
+from .measure.quadrature import WaveformError, read_wrdata, wrap
 from .primitives.band_bank import BandBank
 from .primitives.guard_ring import snap
 from .primitives.hbt_pair import HbtPair
 from .primitives.mirror_array import MirrorArray
 from .primitives.ppf_array import PpfArray, rppd_length, rppd_resistance
 from .primitives.spiral import SpiralCell
+from .templates import simple_table as table
 
 CARRIER         = 30e9          # Hz, output
 INPUT           = 10e9          # Hz
@@ -146,21 +158,6 @@ DESIGN = Design()
 # -----------------------------------------------------------------------------
 # Sizing study on the kit's models
 # -----------------------------------------------------------------------------
-
-import argparse
-import re
-import statistics
-import os
-import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-
-from . import inductor, kitsim, templates
-from .characterise import bank as banks
-from .characterise import limiter, mixer_port, switch
-from .measure.quadrature import WaveformError, read_wrdata, wrap
-
 
 class SizingError(RuntimeError):
     pass
@@ -939,20 +936,6 @@ def offset_budget(study, condition):
 # -----------------------------------------------------------------------------
 # Tables
 # -----------------------------------------------------------------------------
-
-def table(head, rows):
-    """reStructuredText simple table. The first column must never be empty."""
-    cells = [[str(cell) for cell in head]] + [[str(cell) for cell in row] for row in rows]
-    if any(not row[0] for row in cells):
-        raise SizingError("a table row has an empty first cell")
-    widths = [max(len(row[column]) for row in cells) for column in range(len(head))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
-
-    return "\n".join([rule, line(cells[0]), rule, *map(line, cells[1:]), rule])
-
 
 def yes(flag):
     return "yes" if flag else "no"

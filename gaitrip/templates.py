@@ -14,3 +14,17 @@ environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(FOLDER)), un
 
 def render(template, **values):
     return environment.get_template(template).render(**values)
+
+
+def simple_table(head, rows):
+    """reStructuredText simple table. The first column must never be empty."""
+    cells = [[str(cell) for cell in head]] + [[str(cell) for cell in row] for row in rows]
+    if any(not row[0] for row in cells):
+        raise ValueError("a table row has an empty first cell")
+    widths = [max(len(row[column]) for row in cells) for column in range(len(head))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
+
+    return "\n".join([rule, line(cells[0]), rule, *map(line, cells[1:]), rule])

@@ -160,3 +160,9 @@ def test_density_check_sees_a_mismatch_both_ways():
     for outputs in (design.bias_outputs - 1, design.bias_outputs + 1):
         with pytest.raises(LimiterError, match="must match"):
             check_density(replace(design, bias_outputs=outputs).bias, emitters, design.limiter_current)
+
+
+def test_bank_cell_default_is_the_tripler_bank():
+    # The cell signed off alone must be the one the tripler uses
+    from gaitrip.primitives.band_bank import BandBank
+    assert sizing.DESIGN.bank == BandBank()

@@ -41,8 +41,8 @@ class BandBank:
     """
 
     bits: int = 4
-    capacitance: float = 7.9
-    width: float = 10.0
+    capacitance: float = 3.3
+    width: float = 4.2
     fingers: int = 2
     name: str = "band_bank"
 
