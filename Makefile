@@ -64,10 +64,11 @@ spiral2:
 
 # Schematic only until the tripler is drawn
 tripler:
-	$(PYTHON) -m blocks.tripler --schematic $(BUILD)/netlists/tripler.spice
+	$(PYTHON) -m blocks.tripler.netlist --schematic $(BUILD)/netlists/tripler.spice
 
 benches:
 	$(PYTHON) -m gaitrip.benches --folder $(BUILD)/benches
+	$(PYTHON) -m blocks.tripler.benches --folder $(BUILD)/benches
 
 # -----------------------------------------------------------------------------
 # Sign-off and own checks
@@ -96,7 +97,7 @@ doc:
 
 # Outside CI: the sizing report, and the tripler's benches at the four crossings
 sizing: models
-	$(PYTHON) -m gaitrip.sizing --folder $(BUILD)/work/sizing --report doc/sizing.rst --jobs $(JOBS)
+	$(PYTHON) -m blocks.tripler.sizing --folder $(BUILD)/work/sizing --report doc/sizing.rst --jobs $(JOBS)
 
 crossings: models tripler benches
 	signoff run signoff/tripler_crossings.toml

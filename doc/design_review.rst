@@ -306,9 +306,10 @@ leaves after the limiter and the I/Q error of the ring, needs the tripler
 1.6 Sizing and the tripler schematic
 ====================================
 
-The first part of step 4 built the sizing code (``gaitrip/sizing.py``, whose
-``make sizing`` writes ``doc/sizing.rst``), the tripler's schematic
-(``blocks/tripler.py`` with ``templates/tripler.spice.j2``), the band bank's
+The first part of step 4 built the sizing code (then ``gaitrip/sizing.py``,
+now ``blocks/tripler/sizing/``, whose ``make sizing`` writes
+``doc/sizing.rst``), the tripler's schematic (then ``blocks/tripler.py``, now
+``blocks/tripler/netlist.py`` with its template), the band bank's
 schematic, the limiter's base bias and the ``freerun`` bench, which
 ``signoff run signoff/tripler.toml`` runs in CI at tt, slow and fast. The
 figures below come from ``make sizing`` at the commit that ``doc/sizing.rst``

@@ -18,7 +18,7 @@ and second harmonic reach the output through the tank and must stay 20 dB
 under the carrier.
 
 The figures of this datasheet are those of the characterisation point above,
-the point of the plan's feasibility study. The tripler's schematic uses two
+which is the point of the feasibility study of the tripler. The tripler's schematic uses two
 Nx = 1 units per half on 1.2 mA, with the bias network's diode at 300 µA (a
 100 µA reference and three PMOS outputs) on an 833 Ω drop, so that the diode
 still runs at the limiter's emitter density. Its figures are in
@@ -73,7 +73,7 @@ since the rppd corners move it by ±10 %.
 2 Benches
 =========
 
-``gaitrip/characterise/limiter.py`` runs every bench on the kit through
+``blocks/tripler/limiter.py`` runs every bench on the kit through
 ``gaitrip/kitsim.py``. The filter netlist (``ppf_array`` from
 ``gaitrip/primitives/ppf_array.py``) is driven by an ideal differential
 sine of 0.4 V peak at 10 GHz that starts at zero, and loads both limiter
@@ -116,7 +116,8 @@ the same draws at every condition.
 =========
 
 The figures below come from ``python3 -m gaitrip.characterise.limiter`` at
-commit 5e555c3, on the schematic netlist of the filter.
+commit 5e555c3, on the schematic netlist of the filter. The same code is now
+run as ``python3 -m blocks.tripler.limiter``; it was moved and not rerun.
 
 3.1 Harmonics
 -------------

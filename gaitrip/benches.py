@@ -6,7 +6,7 @@ import argparse
 import math
 from pathlib import Path
 
-from . import inductor, sizing, templates
+from . import inductor, templates
 
 # Bench settings
 PAIR = {"cell": "hbt_pair", "base_v": 0.9, "loop_gain": 1e6, "tail_a": 0.5e-3}
@@ -23,12 +23,6 @@ MIRROR = {"cell": "mirror_array", "reference_a": 50e-6,
 PPF = {"cell": "ppf_array", "vinj": 0.4, "fin": 1e10, "bias_drop": 0.2, "emitters": 4, "tail_a": 0.8e-3,
        "step": "0.5p", "start": "4n", "stop": "6n"}
 
-# Free-running ring: 4 ns per band code, the last ns measured
-FREERUN = {"cell": "tripler", "nominal": sizing.DESIGN.nominal_code, "bits": sizing.DESIGN.bank_bits,
-           "codes": list(range(2 ** sizing.DESIGN.bank_bits)), "reference_a": sizing.UNIT_CURRENT,
-           "outputs": ["loip", "loin", "loqp", "loqn"], "load_r": sizing.LOAD_OHM, "load_c": sizing.LOAD_FARAD,
-           "kick_a": "200u", "kick_at": "150p", "step": "0.5p", "start": "3n", "stop": "4n", "periods": 20}
-
 
 def render_all(folder):
     folder = Path(folder)
@@ -37,11 +31,10 @@ def render_all(folder):
     (folder / "spiral.sp").write_text(templates.render("benches/spiral.sp.j2", **SPIRAL))
     (folder / "mirror.sp").write_text(templates.render("benches/mirror.sp.j2", **MIRROR))
     (folder / "ppf.sp").write_text(templates.render("benches/ppf.sp.j2", **PPF))
-    (folder / "freerun.sp").write_text(templates.render("benches/freerun.sp.j2", **FREERUN))
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Render the bench decks")
+    parser = argparse.ArgumentParser(description="Render the bench decks of the primitives")
     parser.add_argument("--folder", default="build/benches")
     render_all(parser.parse_args().folder)
 

@@ -8,12 +8,18 @@ import jinja2
 
 FOLDER = Path(__file__).resolve().parent.parent / "templates"
 
-environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(FOLDER)), undefined=jinja2.StrictUndefined,
-                                 keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+def environment(folder):
+    """Jinja2 environment of one template folder, strict on undefined values."""
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(folder)), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+
+LIBRARY = environment(FOLDER)
 
 
 def render(template, **values):
-    return environment.get_template(template).render(**values)
+    return LIBRARY.get_template(template).render(**values)
 
 
 def simple_table(head, rows):

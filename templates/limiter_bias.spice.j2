@@ -1,5 +1,5 @@
 * {{ name }}: limiter base bias, one VBE at the limiter's current density over {{ current }} uA in {{ resistance }} ohm
-* rendered from templates/limiter_bias.spice.j2 by gaitrip/characterise/limiter.py
+* rendered from templates/limiter_bias.spice.j2 by blocks/tripler/limiter.py
 
 .subckt {{ name }} VDD IREF BIAS VSS
 * reference in, mirrored up to {{ units }} x

@@ -7,10 +7,10 @@ from pathlib import Path
 
 import pytest
 
+from blocks.tripler import limiter
+from blocks.tripler.limiter import (FixedBias, Harmonic, LimiterError, LimiterRun, TrackingBias, analyse, harmonics,
+                                    offset_budget, rejection_db, selectivity_db, tank_gain)
 from gaitrip import kitsim
-from gaitrip.characterise import limiter
-from gaitrip.characterise.limiter import (FixedBias, Harmonic, LimiterError, LimiterRun, TrackingBias, analyse,
-                                          harmonics, offset_budget, rejection_db, selectivity_db, tank_gain)
 from gaitrip.primitives.ppf_array import PpfArray
 
 CASES = Path(__file__).parent / "cases" / "limiter"

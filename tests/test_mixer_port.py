@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from blocks.tripler.mixer_port import PortFigures, port
 from gaitrip import kitsim
-from gaitrip.characterise.mixer_port import PortFigures, port
 
 CASES = Path(__file__).resolve().parent / "cases" / "bank"
 

@@ -10,11 +10,18 @@ from pathlib import Path
 
 import pytest
 
-from gaitrip import kitsim, sizing
+from blocks.tripler import benches
+from blocks.tripler.design import CARRIER, DESIGN, LOAD_FARAD, LOAD_OHM
+from blocks.tripler.mixer_port import PortFigures
+from blocks.tripler.sizing import SizingError, freerun, report, study, tank
+from blocks.tripler.sizing.figures import (greatest, least, load_check, lock_range, oscillation_current,
+                                           phase_noise_penalty)
+from blocks.tripler.sizing.freerun import FreeRun, Oscillation
+from blocks.tripler.sizing.headroom import (Headroom, run_operating_point, run_saturation, saturation_voltage,
+                                            tightest)
+from blocks.tripler.sizing.tank import resonance
+from gaitrip import kitsim
 from gaitrip.characterise.bank import BankFigures
-from gaitrip.characterise.mixer_port import PortFigures
-from gaitrip.sizing import (FreeRun, Headroom, Oscillation, SizingError, greatest, least, lock_range,
-                            oscillation_current, phase_noise_penalty, resonance, saturation_voltage, tightest)
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 CODES = list(range(16))
@@ -27,7 +34,7 @@ CODES = list(range(16))
 def test_tank_q_of_a_plain_parallel_rlc(tmp_path):
     resistance, inductance, capacitance = 1e3, 400e-12, 70e-15
     circuit = [f"R1 t_rlc 0 {resistance:g}", f"L1 t_rlc 0 {inductance:g}", f"C1 t_rlc 0 {capacitance:g}"]
-    found = sizing.run_sweep(tmp_path, "tt", {"rlc": circuit})["rlc"]
+    found = tank.run_sweep(tmp_path, "tt", {"rlc": circuit})["rlc"]
     omega = 1 / math.sqrt(inductance * capacitance)
 
     assert found.frequency == pytest.approx(omega / (2 * math.pi), rel=1e-4)
@@ -45,22 +52,22 @@ def test_no_resonance_in_the_sweep_fails():
 @pytest.mark.parametrize("case", ["garbled_sweep.txt", "short_sweep.txt"])
 def test_garbled_sweep_fails(case):
     with pytest.raises(SizingError, match="tank sweep"):
-        sizing.read_sweep(CASES / case, ["rlc"])
+        tank.read_sweep(CASES / case, ["rlc"])
 
 
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(SizingError, match="cannot read"):
-        sizing.read_sweep(tmp_path / "absent.txt", ["rlc"])
+        tank.read_sweep(tmp_path / "absent.txt", ["rlc"])
 
 
 def test_design_tank_resonates_in_the_sweep(tmp_path):
-    includes, _ = sizing.render(tmp_path)
-    tanks = sizing.run_tank(tmp_path / "tank", "tt", includes, codes=(0, 15))
-    parts = sizing.run_budget(tmp_path / "budget", "tt", includes)
+    includes, _ = study.render(tmp_path)
+    tanks = tank.run_tank(tmp_path / "tank", "tt", includes, codes=(0, 15))
+    parts = tank.run_budget(tmp_path / "budget", "tt", includes)
 
-    assert sizing.SWEEP[0] < tanks[15].frequency < tanks[0].frequency < sizing.SWEEP[1]
+    assert tank.SWEEP[0] < tanks[15].frequency < tanks[0].frequency < tank.SWEEP[1]
     assert tanks[15].capacitance > tanks[0].capacitance
-    assert set(parts) == set(sizing.DEVICE_PARTS)
+    assert set(parts) == set(tank.DEVICE_PARTS)
 
 
 # -----------------------------------------------------------------------------
@@ -80,10 +87,10 @@ def test_lock_range_refuses_nonsense(values):
 
 
 def test_oscillation_current_is_single_ended():
-    tank = sizing.Resonance(30e9, 80e-15, 1 / 250)
+    loaded = tank.Resonance(30e9, 80e-15, 1 / 250)
 
-    assert oscillation_current(400, tank) == pytest.approx(0.8e-3)
-    assert tank.resistance == pytest.approx(tank.quality * tank.omega * tank.inductance)
+    assert oscillation_current(400, loaded) == pytest.approx(0.8e-3)
+    assert loaded.resistance == pytest.approx(loaded.quality * loaded.omega * loaded.inductance)
 
 
 def test_phase_noise_penalty():
@@ -160,7 +167,7 @@ def test_saturation_voltage_needs_the_fall_and_the_reference():
 
 
 def test_saturation_run_at_tt(tmp_path):
-    found = sizing.run_saturation(tmp_path, "tt")
+    found = run_saturation(tmp_path, "tt")
 
     assert 0 < found.nmos < found.nmos_gate
     assert 0 < found.pmos < found.pmos_gate
@@ -183,11 +190,11 @@ def test_least_and_greatest_in_both_orders(values):
 
 
 def test_branches_add_up_to_the_supply(tmp_path):
-    includes, _ = sizing.render(tmp_path)
-    point = sizing.run_operating_point(tmp_path / "operating", "tt", includes)
+    includes, _ = study.render(tmp_path)
+    point = run_operating_point(tmp_path / "operating", "tt", includes)
 
     assert sum(point.branches().values()) == pytest.approx(point.supply, abs=1e-6)
-    assert point.branches()["cross"] == pytest.approx(2 * sizing.DESIGN.cross_current, rel=0.1)
+    assert point.branches()["cross"] == pytest.approx(2 * DESIGN.cross_current, rel=0.1)
 
 
 # -----------------------------------------------------------------------------
@@ -220,17 +227,17 @@ def test_straddle():
 
 
 def test_a_ring_that_only_rings_down_has_not_started():
-    figures = {name: 1.0 if name.startswith("swing") else 90.0 for name in sizing.freerun_names([0, 1])}
+    figures = {name: 1.0 if name.startswith("swing") else 90.0 for name in freerun.figure_names([0, 1])}
     figures["swing_code1_mvpk"] = 400.0
-    found = sizing.freerun_codes("tt", figures, [0, 1])
+    found = freerun.oscillations("tt", figures, [0, 1])
 
     assert not found[0].started and found[1].started
 
 
 def test_missing_code_in_the_figures_fails():
-    figures = {name: 1.0 for name in sizing.freerun_names(CODES) if "code5_" not in name}
+    figures = {name: 1.0 for name in freerun.figure_names(CODES) if "code5_" not in name}
     with pytest.raises(SizingError, match="code 5"):
-        sizing.freerun_codes("tt", figures, CODES)
+        freerun.oscillations("tt", figures, CODES)
 
 
 # -----------------------------------------------------------------------------
@@ -269,20 +276,20 @@ def fake_ngspice(tmp_path, monkeypatch):
 def test_freerun_log_with_a_missing_code_fails(tmp_path, fake_ngspice):
     fake_ngspice.setenv("FAKE_LOG", str(CASES / "freerun_missing_code.txt"))
     with pytest.raises(kitsim.KitError, match="f0_code5_ghz"):
-        sizing.run_freerun(tmp_path, "tt", sizing.freerun_bench(), [], CODES)
+        freerun.run(tmp_path, "tt", benches.freerun(), [], CODES)
 
 
 def test_garbled_freerun_log_fails(tmp_path, fake_ngspice):
     fake_ngspice.setenv("FAKE_LOG", str(CASES / "freerun_garbled.txt"))
     with pytest.raises(kitsim.KitError, match="f0_code3_ghz"):
-        sizing.run_freerun(tmp_path, "tt", sizing.freerun_bench(), [], CODES)
+        freerun.run(tmp_path, "tt", benches.freerun(), [], CODES)
 
 
 def test_code_that_does_not_start_is_run_alone(tmp_path, fake_ngspice):
-    assert sizing.run_freerun(tmp_path / "whole", "tt", sizing.freerun_bench(), [], CODES) is None
+    assert freerun.run(tmp_path / "whole", "tt", benches.freerun(), [], CODES) is None
 
-    dead = sizing.run_freerun_code(tmp_path / "code5", "tt", 5, [])
-    alive = sizing.run_freerun_code(tmp_path / "code6", "tt", 6, [])
+    dead = freerun.run_code(tmp_path / "code5", "tt", 5, [])
+    alive = freerun.run_code(tmp_path / "code6", "tt", 6, [])
     assert not dead.started and "span" in dead.note
     assert alive.started and alive.f0_ghz == pytest.approx(30.7)
 
@@ -294,19 +301,19 @@ def test_code_that_does_not_start_is_run_alone(tmp_path, fake_ngspice):
 def test_wrong_pdk_root_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kitsim.KitError, match="missing"):
-        sizing.run_saturation(tmp_path / "saturation", "tt")
+        run_saturation(tmp_path / "saturation", "tt")
 
 
 def test_command_fails_clearly_without_the_kit(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert sizing.main(["--folder", str(tmp_path / "work"), "--jobs", "1"]) == 1
+    assert report.main(["--folder", str(tmp_path / "work"), "--jobs", "1"]) == 1
     assert "models are missing" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("scale, expected", [(1.04, True), (0.96, True), (1.06, False), (0.94, False)])
 def test_load_constants_against_the_port(scale, expected):
-    omega = 2 * math.pi * sizing.CARRIER
-    resistance, capacitance = sizing.LOAD_OHM * scale, sizing.LOAD_FARAD
-    port = PortFigures("tt", sizing.CARRIER, 0.8, 1 / (resistance + 1 / (1j * omega * capacitance)))
+    omega = 2 * math.pi * CARRIER
+    resistance, capacitance = LOAD_OHM * scale, LOAD_FARAD
+    port = PortFigures("tt", CARRIER, 0.8, 1 / (resistance + 1 / (1j * omega * capacitance)))
 
-    assert sizing.load_check(port) is expected
+    assert load_check(port) is expected

@@ -5,12 +5,16 @@
 import re
 import tomllib
 from collections import Counter
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from blocks import tripler
-from gaitrip import benches, kitsim, sizing, templates
+from blocks.tripler import benches, netlist as schematic
+from blocks.tripler.design import DESIGN, UNIT_CURRENT
+from blocks.tripler.limiter import LimiterError, check_density
+from gaitrip import kitsim
+from gaitrip.primitives.band_bank import BandBank
 
 KIT = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "inductor2"}
 
@@ -34,7 +38,7 @@ def subcircuits(text):
 
 @pytest.fixture(scope="module")
 def netlist():
-    return subcircuits(tripler.netlist())
+    return subcircuits(schematic.netlist())
 
 
 def instance(cells, name):
@@ -76,7 +80,7 @@ def test_tails_carry_the_budget(netlist):
         multiplier = next((int(word[2:]) for word in words if word.startswith("m=")), 1)
         if words[0] != "XMREF":
             counts[words[1]] += multiplier
-    design = sizing.DESIGN
+    design = DESIGN
     assert counts == {"CROSS1": design.cross_units, "CROSS2": design.cross_units,
                       "COUPLING1": design.coupling_units, "COUPLING2": design.coupling_units,
                       "LIMITER1": design.limiter_units, "LIMITER2": design.limiter_units, "MBIAS": design.bias_units}
@@ -110,11 +114,11 @@ def test_lagging_stage_takes_the_leading_input_phase(netlist):
 # -----------------------------------------------------------------------------
 
 def test_freerun_runs_every_code_once_and_names_the_nominal():
-    text = templates.render("benches/freerun.sp.j2", **benches.FREERUN)
+    text = benches.freerun()
     codes = [int(code) for code in re.findall(r"^alterparam code=(\d+)$", text, re.M)]
     assert codes == list(range(16))
     assert text.count('echo "f0_ghz = ') == 1 and text.count('echo "swing_mvpk = ') == 1
-    nominal = text.index(f"alterparam code={sizing.DESIGN.nominal_code}\n")
+    nominal = text.index(f"alterparam code={DESIGN.nominal_code}\n")
     following = text.find("alterparam", nominal + 1)
     assert nominal < text.index('echo "f0_ghz = ') < (following if following > 0 else len(text))
     assert "tran 0.5p 4n 0 0.5p" in text
@@ -128,14 +132,14 @@ def test_freerun_bits_decode_every_code():
 
 
 def test_freerun_has_no_injection_and_loads_every_output():
-    text = templates.render("benches/freerun.sp.j2", **benches.FREERUN)
+    text = benches.freerun()
     assert re.search(r"^Vinp\s+inp\s+0\s+0$", text, re.M) and re.search(r"^Vinn\s+inn\s+0\s+0$", text, re.M)
     for pin in ("loip", "loin", "loqp", "loqn"):
         assert re.search(rf"^Rl{pin}\s+{pin}\s+l{pin}\s+37.0$", text, re.M)
         assert re.search(rf"^Cl{pin}\s+l{pin}\s+vss\s+1.29e-14$", text, re.M)
 
 
-def test_crossings_match_the_plan():
+def test_crossings_match_the_kit_conditions():
     corners = tomllib.loads(Path("signoff/tripler_crossings.toml").read_text())["corner"]
     assert tuple(corner["name"] for corner in corners) == kitsim.CROSSINGS
     for corner in corners:
@@ -145,16 +149,14 @@ def test_crossings_match_the_plan():
 
 
 def test_limiter_bias_diode_runs_at_the_limiter_density():
-    design = sizing.DESIGN
+    design = DESIGN
     limiter = design.limiter_current / 2 / (design.limiter_emitters * design.limiter_pair_units)
     assert design.bias.density() == pytest.approx(limiter, rel=1e-9)
-    assert design.bias.reference == pytest.approx(design.bias_units * sizing.UNIT_CURRENT)
+    assert design.bias.reference == pytest.approx(design.bias_units * UNIT_CURRENT)
 
 
 def test_density_check_sees_a_mismatch_both_ways():
-    from dataclasses import replace
-    from gaitrip.characterise.limiter import LimiterError, check_density
-    design = sizing.DESIGN
+    design = DESIGN
     emitters = design.limiter_emitters * design.limiter_pair_units
     check_density(design.bias, emitters, design.limiter_current)
     for outputs in (design.bias_outputs - 1, design.bias_outputs + 1):
@@ -164,5 +166,4 @@ def test_density_check_sees_a_mismatch_both_ways():
 
 def test_bank_cell_default_is_the_tripler_bank():
     # The cell signed off alone must be the one the tripler uses
-    from gaitrip.primitives.band_bank import BandBank
-    assert sizing.DESIGN.bank == BandBank()
+    assert DESIGN.bank == BandBank()

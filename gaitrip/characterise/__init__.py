@@ -1,3 +1,3 @@
 # -----------------------------------------------------------------------------
-# __init__.py              Kit characterisation of cells and loads
+# __init__.py              Kit characterisation of the library's cells
 # -----------------------------------------------------------------------------

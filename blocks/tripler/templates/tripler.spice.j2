@@ -1,5 +1,6 @@
 * {{ name }}: 30 GHz quadrature injection-locked tripler, two-stage ring on npn13G2
-* rendered from templates/tripler.spice.j2 by blocks/tripler.py with the values of gaitrip/sizing.py
+* rendered from blocks/tripler/templates/tripler.spice.j2 by blocks/tripler/netlist.py with the values of
+* blocks/tripler/design.py
 
 .subckt {{ name }} {{ ports | join(" ") }}
 

@@ -1,13 +1,13 @@
 # -----------------------------------------------------------------------------
-# tripler.py               Tripler schematic from the sizing values
+# netlist.py               Tripler schematic from its design values
 # -----------------------------------------------------------------------------
 
 import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
-from gaitrip import templates
-from gaitrip.sizing import DESIGN
+from . import render
+from .design import DESIGN
 
 PORTS = ("VDD", "VSS", "INP", "INN", "IBIAS")
 OUTPUTS = ("LOIP", "LOIN", "LOQP", "LOQN")
@@ -45,7 +45,7 @@ def children(design=DESIGN):
 
 def netlist(design=DESIGN, name="tripler"):
     parts = children(design)
-    body = templates.render("tripler.spice.j2", name=name, ports=ports(design), stages=STAGES,
+    body = render("tripler.spice.j2", name=name, ports=ports(design), stages=STAGES,
                             mirror_ports=[port for port in design.mirror.ports[1:-1]],
                             bank_ports=[f"B{bit}" for bit in range(design.bank.bits)],
                             dequeue=design.dequeue_rppd, base_resistor=design.base_rppd,

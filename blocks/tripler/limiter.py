@@ -11,9 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kitsim, templates
-from ..measure.quadrature import WaveformError, phasor, read_wrdata, window, wrap
-from ..primitives.ppf_array import cmim_capacitance, positive, rppd_resistance
+from gaitrip import kitsim, templates
+from gaitrip.measure.quadrature import WaveformError, phasor, read_wrdata, window, wrap
+from gaitrip.primitives.ppf_array import cmim_capacitance, positive, rppd_resistance
 
 
 class LimiterError(RuntimeError):
@@ -526,7 +526,7 @@ def monte_carlo(arguments, condition, common, points, budgets):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gaitrip.characterise.limiter",
+    parser = argparse.ArgumentParser(prog="python3 -m blocks.tripler.limiter",
                                      description="Limiter harmonics, base bias and offset budget on the kit")
     parser.add_argument("study", choices=("harmonics", "offset", "mismatch"))
     parser.add_argument("--ppf", type=Path, required=True, help="ppf_array subcircuit file")

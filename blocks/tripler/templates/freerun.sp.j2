@@ -1,5 +1,5 @@
 * freerun: free-running frequency, swing and I/Q sense of the tripler at every band code
-* rendered from templates/benches/freerun.sp.j2 by gaitrip/benches.py
+* rendered from blocks/tripler/templates/freerun.sp.j2 by blocks/tripler/benches.py
 
 .param code={{ nominal }}
 {% for bit in range(bits) %}

@@ -6,8 +6,8 @@ import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kitsim
-from .switch import FREQUENCY, parallel, series
+from gaitrip import kitsim
+from gaitrip.characterise.switch import FREQUENCY, parallel, series
 
 # Switching quad of the planned Gilbert cell, seen from one tripler output
 BASES     = 2                   # one in each quad pair

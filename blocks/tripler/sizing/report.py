@@ -1,0 +1,186 @@
+# -----------------------------------------------------------------------------
+# report.py                Statements and command line of the sizing report
+# -----------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from gaitrip import inductor, kitsim
+
+from .. import limiter, render
+from ..design import CARRIER, LOAD_FARAD, LOAD_OHM, UNIT_CURRENT
+from . import CONDITIONS, SIGNED_OFF, SizingError
+from .figures import (CURRENT_LIMIT, HARMONIC, LOAD_TOLERANCE, LOCK_K, LOCK_ROW, greatest, least, load_check, lock,
+                      node_capacitance, phase_noise_penalty)
+from .freerun import LEAD_TOLERANCE
+from .headroom import SAG, SPAN, headrooms
+from .study import OFFSET_CONDITIONS, OFFSETS, SAMPLES, run_study
+from .tables import design_table, tables, yes
+from .tank import SWEEP
+
+COMMAND = "python3 -m blocks.tripler.sizing"
+
+
+def listing(items):
+    items = list(items)
+    if len(items) < 2:
+        return "".join(items)
+    return ", ".join(items[:-1]) + " and " + items[-1]
+
+
+# -----------------------------------------------------------------------------
+# Statements of the datasheet
+# -----------------------------------------------------------------------------
+
+def settings(study):
+    design = study.design
+    return {"nominal": design.nominal_code, "top": design.top_code, "bits": design.bank_bits,
+            "carrier_ghz": f"{CARRIER / 1e9:g}", "conditions": listing(CONDITIONS), "signed_off": listing(SIGNED_OFF),
+            "samples": SAMPLES, "offset_conditions": listing(OFFSET_CONDITIONS), "sweep": SWEEP,
+            "sweep_start_ghz": f"{SWEEP[0] / 1e9:g}", "sweep_stop_ghz": f"{SWEEP[1] / 1e9:g}",
+            "sweep_points": SWEEP[2], "lead_tolerance": f"{LEAD_TOLERANCE:g}", "sag_pct": f"{SAG * 100:g}",
+            "span_mv": f"{SPAN * 1000:g}", "penalty_db": f"{phase_noise_penalty():.2f}", "harmonic": HARMONIC,
+            "k": f"{LOCK_K:.4f}", "lock_row_pct": f"{LOCK_ROW * 100:g}", "limit_ma": f"{CURRENT_LIMIT * 1e3:g}",
+            "tolerance_pct": f"{LOAD_TOLERANCE * 100:g}", "minutes": f"{study.seconds / 60:.1f}",
+            "unit_ua": f"{UNIT_CURRENT * 1e6:g}", "pmos_reference_ua": f"{design.bias.reference * 1e6:g}",
+            "offsets_mv": listing(f"{offset * 1e3:g}" for offset in sorted(set(OFFSETS))),
+            "drawn_units": design.limiter_pair_units, "drawn_emitters": design.limiter_emitters,
+            "limiter_nx": design.limiter_emitters * design.limiter_pair_units}
+
+
+def tank_statements(study):
+    """The tank against the budget, and the limiter on the mirror's units."""
+    nominal = study.design.nominal_code
+    series = inductor.elements(study.design.spiral, CARRIER).inductance
+    total = node_capacitance(study, "tt") + study.banks["tt"].capacitance(nominal)
+    ratios = {condition: min(study.mirrored[condition].i.i3, study.mirrored[condition].q.i3) /
+              min(study.limiters[condition].i.i3, study.limiters[condition].q.i3) for condition in CONDITIONS}
+    imbalance = {condition: abs(study.mirrored[condition].imbalance_db) for condition in CONDITIONS}
+    return {"series_ph": f"{series * 1e12:.0f}",
+            "budget_ghz": f"{1 / (2 * math.pi * math.sqrt(series * total)) / 1e9:.2f}",
+            "tank_ghz": f"{study.tanks['tt'][nominal].frequency / 1e9:.2f}",
+            "mirror_low": f"{min(ratios.values()):.2f}", "mirror_low_at": least(ratios),
+            "mirror_high": f"{max(ratios.values()):.2f}",
+            "mirror_imbalance": f"{max(imbalance.values()):.1f}", "mirror_imbalance_at": greatest(imbalance)}
+
+
+def lock_statements(study):
+    design = study.design
+    locks = {condition: lock(study, condition) for condition in CONDITIONS}
+    ranges = {condition: found.range for condition, found in locks.items() if found}
+    found = {"lock_missing": listing(condition for condition, item in locks.items() if not item)}
+    found["lock_least"] = least(ranges) if ranges else ""
+    found["lock_least_pct"] = f"{ranges[found['lock_least']] * 100:.2f}" if ranges else ""
+    found["lock_under_row"] = listing(condition for condition, value in ranges.items() if value < LOCK_ROW)
+    available = 2 / math.pi * (design.cross_current + design.coupling_current)
+    found["available_ma"] = f"{available * 1e3:.3f}"
+    found["over_available"] = listing(condition for condition, item in locks.items()
+                                      if item and item.oscillation > available)
+    return found
+
+
+def freerun_statements(study):
+    top = study.design.top_code
+    ends, gaps, unstarted, reversed_codes = [], [], [], []
+    for condition in CONDITIONS:
+        run = study.freeruns[condition]
+        if run.nearest().code in (0, top):
+            ends.append(f"{condition} (code {run.nearest().code})")
+        if not run.straddles():
+            gaps.append(condition)
+        unstarted += [f"code {item.code} at {condition}" for item in run.codes if not item.started]
+        reversed_codes += [f"code {item.code} at {condition}" for item in run.codes if item.started and not item.sense]
+    return {"end_codes": listing(ends), "gaps": listing(gaps), "unstarted": listing(unstarted),
+            "reversed_codes": listing(reversed_codes),
+            "split": listing(condition for condition in CONDITIONS if study.freeruns[condition].split),
+            "tt_code": study.freeruns["tt"].nearest().code}
+
+
+def supply_statements(study):
+    """Short tail nodes grouped by where they are short, the supply, and the mixer load constants."""
+    short = {}
+    for condition in CONDITIONS:
+        for row in headrooms(study.points[condition], study.saturations[condition]):
+            if row.short:
+                short.setdefault(row.node, []).append(condition)
+    groups = {}
+    for node, where in short.items():
+        groups.setdefault(tuple(where), []).append(node)
+    found = {"short": [(listing(nodes), "is" if len(nodes) == 1 else "are",
+                        "every condition" if len(where) == len(CONDITIONS) else listing(where))
+                       for where, nodes in groups.items()]}
+    supplies = {condition: study.points[condition].supply for condition in CONDITIONS}
+    found["supply_worst"] = greatest(supplies)
+    found["supply_worst_ma"] = f"{supplies[found['supply_worst']] * 1e3:.2f}"
+    found["supply_over"] = listing(condition for condition, value in supplies.items() if value > CURRENT_LIMIT)
+    port = study.ports["tt"]
+    found["load_ohm"] = f"{LOAD_OHM:g}"
+    found["load_ff"] = f"{LOAD_FARAD * 1e15:g}"
+    found["load_ohm_pct"] = f"{(LOAD_OHM / port.series_resistance - 1) * 100:+.1f}"
+    found["load_ff_pct"] = f"{(LOAD_FARAD / port.series_capacitance - 1) * 100:+.1f}"
+    found["load_ok"] = load_check(port)
+    return found
+
+
+def facts(study):
+    found = settings(study)
+    for part in (tank_statements, lock_statements, freerun_statements, supply_statements):
+        found.update(part(study))
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+SECTIONS = (("spiral", "Spiral at 30 GHz"), ("budget", "Node capacitance at 30 GHz, one tank node"),
+            ("conductance", "Node conductance at 30 GHz, one tank node"),
+            ("tank", "Loaded tank without negative resistance"), ("limiter", "Limiter, ideal tails"),
+            ("mirrored", "Limiter, tail mirror units"), ("product", "Lock range against 10 GHz rejection"),
+            ("lock", "Lock range by formula at the nominal code"), ("bank", "Band bank"),
+            ("bank_check", "Band bank step model against the tank run (GHz)"),
+            ("freerun", "Free-running frequency (GHz) against band code"),
+            ("freerun_summary", "Code nearest 30 GHz"), ("saturation", "Mirror saturation voltage"),
+            ("headroom", "Tail nodes (V) and their margin over saturation"), ("tightest", "Tightest tail node"),
+            ("current", "Supply current by branch"), ("port", "Mixer LO-port load at 30 GHz"),
+            ("offset", "Limiter offset budget for 20 dB at 20 GHz"), ("mismatch", "Limiter mismatch"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Tripler sizing figures from the kit's models")
+    parser.add_argument("--folder", type=Path, default=Path("build/work/sizing"))
+    parser.add_argument("--report", type=Path, help="write the datasheet here")
+    parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice processes")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+
+    try:
+        # The datasheet names its commit, so fail before the runs rather than after
+        commit = inductor.source_commit() if arguments.report else None
+        study = run_study(arguments.folder, arguments.jobs)
+        found = tables(study)
+        statements = facts(study)
+    except (SizingError, kitsim.KitError, limiter.LimiterError, RuntimeError, ValueError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+
+    for key, title in SECTIONS:
+        print(f"{title}\n\n{found[key]}\n")
+    print(f"Phase-noise penalty of the x{HARMONIC} multiplier: {statements['penalty_db']} dB")
+    print(f"Mixer load constants within {statements['tolerance_pct']} % of tt: {yes(statements['load_ok'])}")
+    print(f"Run time {study.seconds / 60:.1f} min with {arguments.jobs} ngspice processes")
+
+    if arguments.report:
+        command = f"{COMMAND} --folder {arguments.folder} --report {arguments.report} --jobs {arguments.jobs}"
+        text = render("sizing.rst.j2", commit=commit, command=command, jobs=arguments.jobs,
+                      design=design_table(study.design), tables=found, **statements)
+        arguments.report.parent.mkdir(parents=True, exist_ok=True)
+        arguments.report.write_text(text)
+    if not statements["load_ok"]:
+        print(f"sizing: LOAD_OHM or LOAD_FARAD is more than {statements['tolerance_pct']} % from the mixer port "
+              "at tt", file=sys.stderr)
+        return 1
+    return 0

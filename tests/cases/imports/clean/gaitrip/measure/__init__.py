@@ -1,0 +1,3 @@
+import blocksworld
+from .. import measure
+from ..templates import blocks_table

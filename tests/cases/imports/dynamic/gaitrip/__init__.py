@@ -1,0 +1,3 @@
+import importlib
+
+tripler = importlib.import_module("blocks.tripler")

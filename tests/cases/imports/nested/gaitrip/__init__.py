@@ -1,0 +1,3 @@
+def design():
+    from blocks.tripler.design import DESIGN
+    return DESIGN
