@@ -139,6 +139,18 @@ def test_freerun_has_no_injection_and_loads_every_output():
         assert re.search(rf"^Cl{pin}\s+l{pin}\s+vss\s+1.29e-14$", text, re.M)
 
 
+def test_freerun_saves_only_what_it_reads_after_every_reset():
+    lines = [line.strip() for line in benches.freerun().splitlines()]
+    read = set(re.findall(r"\bv\((\w+)\)", "\n".join(line for line in lines if line.startswith("let "))))
+    resets = [index for index, line in enumerate(lines) if line == "reset"]
+
+    assert read == set(benches.OUTPUTS)
+    assert len(resets) == len(benches.FREERUN["codes"])
+    assert [lines[index + 1] for index in resets] == [f"save {' '.join(benches.OUTPUTS)}"] * len(resets)
+    assert sum(line.startswith("save") for line in lines) == len(resets)
+    assert all(lines[index + 2].startswith("tran ") for index in resets)
+
+
 def test_crossings_match_the_kit_conditions():
     corners = tomllib.loads(Path("signoff/tripler_crossings.toml").read_text())["corner"]
     assert tuple(corner["name"] for corner in corners) == kitsim.CROSSINGS

@@ -30,10 +30,13 @@ Cl{{ pin }}  l{{ pin }}  vss   {{ load_c }}
 Ikick   0     loip  pulse(0 {{ kick_a }} {{ kick_at }} 5p 5p 10p 1)
 
 * Each code: frequency over {{ periods }} periods of I after {{ start }}, Q's lead on I, least peak swing
+* Only the outputs are kept. ngspice drops a save placed before a reset, so each
+* code saves them again after its own.
 .control
 {% for code in codes %}
 alterparam code={{ code }}
 reset
+save {{ outputs | join(" ") }}
 tran {{ step }} {{ stop }} 0 {{ step }}
 let vi = v(loip) - v(loin)
 let vq = v(loqp) - v(loqn)
