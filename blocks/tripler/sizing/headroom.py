@@ -15,6 +15,10 @@ SAG             = 0.02          # fall under the saturation line that marks a mi
 SPAN            = 0.2           # V above V_GS over which the saturation line is drawn
 
 
+# -----------------------------------------------------------------------------
+# Saturation voltage of the mirror units
+# -----------------------------------------------------------------------------
+
 def saturation_voltage(voltages, currents, reference, sag=SAG, span=SPAN):
     """Drain voltage where the output current falls sag under its saturation line.
 
@@ -95,6 +99,10 @@ def run_saturation(folder, condition, design=DESIGN):
                       nmos_gate, pmos_gate)
 
 
+# -----------------------------------------------------------------------------
+# Operating point of the tripler
+# -----------------------------------------------------------------------------
+
 TAILS = ("CROSS1", "CROSS2", "COUPLING1", "COUPLING2", "LIMITER1", "LIMITER2", "MBIAS")
 
 
@@ -167,6 +175,10 @@ def run_operating_point(folder, condition, includes, design=DESIGN):
         raise SizingError(f"operating point at {condition}: VDD is {figures['vdd_level']:.4f} V, not {vdd:g} V")
     return OperatingPoint(kitsim.condition(condition).name, vdd, figures)
 
+
+# -----------------------------------------------------------------------------
+# Headroom of the tail nodes
+# -----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Headroom:
