@@ -89,4 +89,4 @@ Every package in `requirements.txt` is served by PyPI under that name, so no sub
 
 `signoff run signoff/primitives.toml` judges the primitives against the locked specification `signoff/primitives.limits.toml`, and `signoff run signoff/tripler.toml` judges the tripler against `signoff/tripler.limits.toml`, on its schematic until it is drawn. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, each row with its reason. A reason that begins with `tool:` marks a place where signoff itself cannot serve the design, and the check of the project's own that stands in for it is named there.
 
-The locked files under `signoff/` are copies and are never edited. The pending list may only narrow the locked list, or add `tool:` rows. A cell that is not drawn yet stands on it as a `layout:CELL` row, because signoff finds nothing to judge in a cell without a layout.
+The locked files under `signoff/` are copies and are never edited. The pending list may only narrow the locked list, or add `tool:` rows. A cell that is not drawn yet stands on it as a row `NAME:*:CELL` under its configuration, because signoff finds nothing to judge in a cell without a layout.
