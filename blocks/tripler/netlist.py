@@ -46,10 +46,10 @@ def children(design=DESIGN):
 def netlist(design=DESIGN, name="tripler"):
     parts = children(design)
     body = render("tripler.spice.j2", name=name, ports=ports(design), stages=STAGES,
-                            mirror_ports=[port for port in design.mirror.ports[1:-1]],
-                            bank_ports=[f"B{bit}" for bit in range(design.bank.bits)],
-                            dequeue=design.dequeue_rppd, base_resistor=design.base_rppd,
-                            **{role: cell.name for role, cell in parts.items()})
+                  mirror_ports=list(design.mirror.ports[1:-1]),
+                  bank_ports=[f"B{bit}" for bit in range(design.bank.bits)],
+                  dequeue=design.dequeue_rppd, base_resistor=design.base_rppd,
+                  **{role: cell.name for role, cell in parts.items()})
     texts = [cell.schematic(merged=True) if role == "mirror" else cell.schematic() for role, cell in parts.items()]
     return body + "\n" + "\n".join(texts)
 
