@@ -12,7 +12,7 @@ OUTPUTS = ("loip", "loin", "loqp", "loqn")
 
 # Free-running ring: 4 ns per band code, the last ns measured
 FREERUN = {"cell": "tripler", "nominal": DESIGN.nominal_code, "bits": DESIGN.bank_bits,
-           "codes": list(range(DESIGN.top_code + 1)), "reference_a": UNIT_CURRENT,
+           "codes": list(DESIGN.bank.codes), "reference_a": UNIT_CURRENT,
            "outputs": list(OUTPUTS), "load_r": LOAD_OHM, "load_c": LOAD_FARAD,
            "kick_a": "200u", "kick_at": "150p", "step": "0.5p", "start": "3n", "stop": "4n", "periods": 20}
 

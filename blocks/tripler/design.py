@@ -124,7 +124,7 @@ class Design:
 
     @property
     def top_code(self):
-        return 2 ** self.bank_bits - 1
+        return self.bank.codes[-1]
 
     # Currents
     @property

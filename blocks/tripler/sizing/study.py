@@ -151,7 +151,7 @@ def run_study(folder, jobs, design=DESIGN):
     includes, bench = render(folder, design)
     ppf = folder / "ppf_array.spice"
     ppf.write_text(design.ppf.schematic())
-    codes = list(range(design.top_code + 1))
+    codes = list(design.bank.codes)
     found = Study(design)
     pool = Pool(jobs)
     try:

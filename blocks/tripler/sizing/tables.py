@@ -172,7 +172,7 @@ def bank_tables(study):
 def freerun_tables(study):
     top = study.design.top_code
     rows = []
-    for code in range(top + 1):
+    for code in study.design.bank.codes:
         cells = []
         for condition in CONDITIONS:
             oscillation = study.freeruns[condition].at(code)
