@@ -240,9 +240,12 @@ def self_resonance(spiral, temperature=TNOM):
 # SPICE subcircuit
 # -----------------------------------------------------------------------------
 
-def subcircuit():
+def subcircuit(capacitance_scale=1.0):
+    """The model's subcircuit. A scale other than 1 multiplies every capacitance of the copy."""
+    if not (math.isfinite(capacitance_scale) and capacitance_scale > 0):
+        raise GeometryError(f"capacitance scale must be positive and finite, not {capacitance_scale!r}")
     constants = {name: value for name, value in globals().items() if name.isupper() and isinstance(value, (int, float))}
-    return templates.render("inductor2.spice.j2", **constants)
+    return templates.render("inductor2.spice.j2", CAP_SCALE=capacitance_scale, **constants)
 
 
 # -----------------------------------------------------------------------------

@@ -1,6 +1,9 @@
 * inductor2: lumped pi model of the octagonal TopMetal2 spiral
 * rendered from templates/inductor2.spice.j2 by gaitrip/inductor.py; the same
 * formulas are in gaitrip/inductor.py and a test holds the two equal
+{% if CAP_SCALE != 1 %}
+* every capacitance of this copy is scaled by {{ CAP_SCALE }} for a sensitivity run
+{% endif %}
 
 * w, s, d in metres as the kit's LVS deck writes them; freq sets the skin depth
 .subckt inductor2 LA LB SUB w=10u s=2u d=140u nr_r=1 freq={{ FREQUENCY }}
@@ -36,12 +39,12 @@
 * Shunt branches: oxide (area and edge), substrate to half the outer diameter
 * -----------------------------------------------------------------------------
 .param cline    = { {{ EPS0 }}*{{ EPS_OXIDE }}*(1.15*w/{{ TM2_HEIGHT }} + 2.80*pow({{ TM2_THICKNESS }}/{{ TM2_HEIGHT }}, 0.222)) }
-.param cox      = {cline*len/2}
+.param cox      = {cline*len/2*{{ CAP_SCALE }}}
 .param foot     = {len*cline*{{ TM2_HEIGHT }}/({{ EPS0 }}*{{ EPS_OXIDE }})}
 .param depth    = {dout/2}
-.param csub     = { {{ EPS0 }}*{{ EPS_SILICON }}*foot/depth/2 }
+.param csub     = { {{ EPS0 }}*{{ EPS_SILICON }}*foot/depth/2*{{ CAP_SCALE }} }
 .param rsub     = {2*{{ RHO_SUBSTRATE }}*depth/foot}
-.param cser     = {(nr_r - 1)*{{ EPS0 }}*{{ EPS_OXIDE }}*w*w/{{ TV2_GAP }}}
+.param cser     = {(nr_r - 1)*{{ EPS0 }}*{{ EPS_OXIDE }}*w*w/{{ TV2_GAP }}*{{ CAP_SCALE }}}
 
 Rser  LA  mid  {rser}  tc1={tcser}
 Lser  mid LB   {lser}

@@ -152,3 +152,33 @@ def test_table_names_commit_and_every_geometry():
     assert len(rows) == len(inductor.TABLE)
     for row, (turns, width, spacing, inner) in zip(rows, inductor.TABLE):
         assert row[:4] == [f"{turns}", f"{width:g}", f"{spacing:g}", f"{inner:g}"]
+
+
+# -----------------------------------------------------------------------------
+# Capacitance scale of a sensitivity copy
+# -----------------------------------------------------------------------------
+
+def port_susceptance(folder, scale, frequency=500e9):
+    """Im(Y) into LA with LB and the substrate grounded, far above self-resonance."""
+    include = folder / f"inductor2_{scale:g}.spice"
+    include.write_text(inductor.subcircuit(scale))
+    deck = folder / f"scale_{scale:g}.sp"
+    deck.write_text("\n".join([
+        "* capacitance scale", f".include {include}",
+        "Iin 0 la dc 0 ac 1", "Xl la 0 0 inductor2 w=10u s=2u d=140u nr_r=2",
+        ".control", f"ac lin 1 {frequency:g} {frequency:g}", "let b = imag(1 / v(la))", 'echo "b = $&b"',
+        ".endc", ".end", ""]))
+    return run_ngspice(deck.name, cwd=folder, names=["b"], timeout_s=60)["b"]
+
+
+def test_capacitance_scale_moves_every_capacitance(tmp_path):
+    plain, raised = port_susceptance(tmp_path, 1.0), port_susceptance(tmp_path, 1.3)
+    assert raised / plain == pytest.approx(1.3, rel=0.05)
+    assert "scaled by 1.3" in inductor.subcircuit(1.3)
+    assert "scaled" not in inductor.subcircuit()
+
+
+@pytest.mark.parametrize("scale", [0, -1.3, float("nan")])
+def test_capacitance_scale_must_be_positive(scale):
+    with pytest.raises(GeometryError, match="capacitance scale"):
+        inductor.subcircuit(scale)

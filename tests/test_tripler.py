@@ -5,14 +5,12 @@
 import re
 import tomllib
 from collections import Counter
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from blocks.tripler import benches, netlist as schematic
-from blocks.tripler.design import DESIGN, UNIT_CURRENT
-from blocks.tripler.limiter import LimiterError, check_density
+from blocks.tripler.design import DESIGN
 from gaitrip import kitsim
 from gaitrip.primitives.band_bank import BandBank
 
@@ -39,6 +37,10 @@ def subcircuits(text):
 @pytest.fixture(scope="module")
 def netlist():
     return subcircuits(schematic.netlist())
+
+
+def model(words):
+    return [word for word in words[1:] if "=" not in word][-1]
 
 
 def instance(cells, name):
@@ -83,8 +85,11 @@ def test_tails_carry_the_budget(netlist):
     design = DESIGN
     assert counts == {"CROSS1": design.cross_units, "CROSS2": design.cross_units,
                       "COUPLING1": design.coupling_units, "COUPLING2": design.coupling_units,
-                      "LIMITER1": design.limiter_units, "LIMITER2": design.limiter_units, "MBIAS": design.bias_units}
-    assert design.cross_current == pytest.approx(0.5e-3) and design.limiter_current == pytest.approx(1.2e-3)
+                      "LIMITER1": design.limiter_units, "LIMITER2": design.limiter_units}
+    assert design.cross_current == pytest.approx(0.65e-3) and design.limiter_current == pytest.approx(2.1e-3)
+
+    # m, the coupling pair's current over the cross pair's, stays at or under 0.5
+    assert design.coupling_current <= design.cross_current / 2
 
 
 # -----------------------------------------------------------------------------
@@ -106,7 +111,37 @@ def test_lagging_stage_takes_the_leading_input_phase(netlist):
     # three times -90 degrees at 10 GHz is +90 degrees at 30 GHz.
     assert instance(netlist, "XLIMIT1")[1:5] == ["LOIP", "LOIN", "P0", "P180"]
     assert instance(netlist, "XLIMIT2")[1:5] == ["LOQP", "LOQN", "P270", "P90"]
-    assert instance(netlist, "XPPF")[1:8] == ["INP", "INN", "P0", "P90", "P180", "P270", "LBIAS"]
+    assert instance(netlist, "XPPF")[1:8] == ["INP", "INN", "P0", "P90", "P180", "P270", "VDD"]
+
+
+def test_each_limiter_tail_runs_through_its_trap(netlist):
+    for stage in (1, 2):
+        assert instance(netlist, f"XTRAP{stage}")[1:4] == [f"LIMITER{stage}", f"LE{stage}", "VSS"]
+        assert instance(netlist, f"XLIMIT{stage}")[5] == f"LE{stage}"
+    ports, lines = netlist["tail_trap"]
+    assert ports == ["A", "B", "VSS"]
+    assert sorted(model(words) for words in lines) == ["cap_cmim", "inductor2"]
+
+
+def test_notch_is_the_same_from_both_tank_nodes(netlist):
+    for stage, (positive, negative) in ((1, ("LOIP", "LOIN")), (2, ("LOQP", "LOQN"))):
+        assert instance(netlist, f"XNOTCH{stage}")[1:4] == [positive, negative, "VSS"]
+    ports, lines = netlist["notch"]
+    assert ports == ["P", "N", "VSS"]
+    cells = {words[0]: words for words in lines}
+
+    # Mirror image: swap P with N and each internal node with its twin
+    twin = {"P": "N", "N": "P", "NP": "NN", "NN": "NP", "VSS": "VSS"}
+    pairs = {"XCP": "XCN", "XCN": "XCP", "XRP": "XRN", "XRN": "XRP", "XL": "XL"}
+    for name, words in cells.items():
+        nodes = [word for word in words[1:] if "=" not in word][:-1]
+        other = [word for word in cells[pairs[name]][1:] if "=" not in word][:-1]
+        parameters = [word for word in words if "=" in word]
+        assert parameters == [word for word in cells[pairs[name]] if "=" in word]
+        if name == "XL":
+            assert [twin[node] for node in nodes[:2]] == nodes[1::-1]
+        else:
+            assert sorted(twin[node] for node in nodes) == sorted(other)
 
 
 # -----------------------------------------------------------------------------
@@ -160,20 +195,13 @@ def test_crossings_match_the_kit_conditions():
             (corner["process"], corner["res"], corner["cap"], corner["hbt"], corner["vdd"], corner["temp"])
 
 
-def test_limiter_bias_diode_runs_at_the_limiter_density():
-    design = DESIGN
-    limiter = design.limiter_current / 2 / (design.limiter_emitters * design.limiter_pair_units)
-    assert design.bias.density() == pytest.approx(limiter, rel=1e-9)
-    assert design.bias.reference == pytest.approx(design.bias_units * UNIT_CURRENT)
-
-
-def test_density_check_sees_a_mismatch_both_ways():
-    design = DESIGN
-    emitters = design.limiter_emitters * design.limiter_pair_units
-    check_density(design.bias, emitters, design.limiter_current)
-    for outputs in (design.bias_outputs - 1, design.bias_outputs + 1):
-        with pytest.raises(LimiterError, match="must match"):
-            check_density(replace(design, bias_outputs=outputs).bias, emitters, design.limiter_current)
+def test_no_pmos_and_no_bias_diode_in_the_tripler(netlist):
+    # The limiters' bases sit on VDD, so nothing sources a current from VDD
+    for name, (_, lines) in netlist.items():
+        for words in lines:
+            assert model(words) != "sg13_lv_pmos", f"{name}: {words[0]}"
+    limiter_bases = {words[2] for words in netlist["limiter_pair"][1]}
+    assert limiter_bases == {"B1", "B2"}
 
 
 def test_bank_cell_default_is_the_tripler_bank():

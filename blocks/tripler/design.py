@@ -10,15 +10,16 @@ from gaitrip.primitives.band_bank import BandBank
 from gaitrip.primitives.guard_ring import snap
 from gaitrip.primitives.hbt_pair import HbtPair
 from gaitrip.primitives.mirror_array import MirrorArray
+from gaitrip.primitives.notch import Notch
 from gaitrip.primitives.ppf_array import PpfArray, rppd_length, rppd_resistance
 from gaitrip.primitives.spiral import SpiralCell
+from gaitrip.primitives.tail_trap import TailTrap
 
-from .limiter import TrackingBias
+from .limiter import FixedBias
 
 CARRIER             = 30e9      # Hz, output
 UNIT_CURRENT        = 50e-6     # A per mirror unit, the IBIAS reference
 RPPD_WIDTH          = 1.0       # um, of every rppd outside the primitives
-BIAS_RESISTOR_WIDTH = 2.0       # um, of the limiter bias drop
 
 # Mixer LO port on each output until the mixer exists: series R and C at 30 GHz,
 # typical corner, as blocks/tripler/mixer_port.py computes it
@@ -41,24 +42,22 @@ class Design:
     """Every value that the tripler's schematic is rendered from."""
 
     # Tank spiral, one per side, from the tank node to VDD
-    spiral: Spiral = Spiral(turns=1, width=10.0, spacing=2.0, inner=140.0)
+    spiral: Spiral = Spiral(turns=1, width=10.0, spacing=2.0, inner=115.0)
+
+    # 20 GHz trap in each limiter tail, 10 GHz notch across each tank
+    trap: TailTrap = TailTrap(Spiral(turns=2, width=6.0, spacing=2.0, inner=100.0), capacitor_side=6.0)
+    notch: Notch = Notch(Spiral(turns=2, width=6.0, spacing=2.0, inner=140.0), capacitor_side=15.75)
 
     # Mirror units of 50 uA on each tail
-    cross_units: int = 10
-    coupling_units: int = 5
-    limiter_units: int = 24
-    bias_units: int = 2
+    cross_units: int = 13
+    coupling_units: int = 6
+    limiter_units: int = 42
 
     # Pairs: emitters (Nx) and units per half
     cross_emitters: int = 1
     coupling_emitters: int = 1
     limiter_emitters: int = 1
-    limiter_pair_units: int = 2
-
-    # Limiter base bias: the PMOS mirror takes bias_units of the tail mirror and
-    # gives bias_outputs times that to a diode at the limiter's emitter density
-    bias_outputs: int = 3
-    bias_drop: float = 0.25
+    limiter_pair_units: int = 3
 
     # R1, R2 in series with the coupling bases, and the de-Q resistor per side (0 for none)
     base_resistance: float = 1000.0
@@ -66,33 +65,30 @@ class Design:
 
     # Band bank per tank
     bank_bits: int = 4
-    bank_unit_ff: float = 3.3
-    bank_switch_width: float = 4.2
-    bank_switch_fingers: int = 2
+    bank_unit_ff: float = 8.0
+    bank_switch_width: float = 10.5
+    bank_switch_fingers: int = 5
 
     # Code that puts the free-running ring nearest 30 GHz at tt
     nominal_code: int = 7
 
     @property
     def spiral_cell(self):
-        return SpiralCell(spiral=self.spiral, name="spiral")
+        return SpiralCell(spiral=self.spiral, name="tank_spiral")
 
     @property
     def mirror(self):
         outputs = (("CROSS1", self.cross_units), ("CROSS2", self.cross_units),
                    ("COUPLING1", self.coupling_units), ("COUPLING2", self.coupling_units),
-                   ("LIMITER1", self.limiter_units), ("LIMITER2", self.limiter_units), ("MBIAS", self.bias_units))
+                   ("LIMITER1", self.limiter_units), ("LIMITER2", self.limiter_units))
         total = 1 + sum(units for _, units in outputs)
         rows = next(rows for rows in range(int(math.sqrt(total)), 0, -1) if total % rows == 0)
         return MirrorArray(outputs=outputs, rows=rows, name="tripler_mirror")
 
     @property
     def bias(self):
-        reference = self.bias_units * UNIT_CURRENT
-        resistance = self.bias_drop / (self.bias_outputs * reference)
-        length = snap(rppd_length(BIAS_RESISTOR_WIDTH, resistance))
-        return TrackingBias(units=self.bias_outputs, reference=reference, resistor_width=BIAS_RESISTOR_WIDTH,
-                            resistor_length=length)
+        """The limiters' bases sit on VDD through the filter's bias resistors."""
+        return FixedBias(drop=0.0)
 
     @property
     def ppf(self):

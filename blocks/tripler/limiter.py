@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from gaitrip import kitsim, templates
+from gaitrip import inductor, kitsim, templates
 from gaitrip.measure.quadrature import WaveformError, phasor, read_wrdata, window, wrap
 from gaitrip.primitives.ppf_array import cmim_capacitance, positive, rppd_resistance
 
@@ -206,17 +206,25 @@ class LimiterRun:
 # Deck
 # -----------------------------------------------------------------------------
 
-def tail_lines(tail, mirror):
-    """Ideal tail sources, or units of the tail mirror on a diode fed with the reference."""
+def tail_lines(tail, mirror, trap=None):
+    """Ideal tail sources, or units of the tail mirror on a diode fed with the reference.
+
+    With a trap the mirror's units drain into the trap, whose other end is the common emitter.
+    """
     if not mirror:
+        if trap is not None:
+            raise LimiterError("a trap needs the mirror's units on the tail")
         return [f"Iti     ti    vss   {tail:g}", f"Itq     tq    vss   {tail:g}"]
     units = round(tail / REFERENCE)
     if units < 1 or abs(units * REFERENCE - tail) > 1e-3 * tail:
         raise LimiterError(f"a mirrored tail must be a whole number of {REFERENCE * 1e6:g} uA units, "
                            f"not {tail * 1e6:g} uA")
     unit = "vss vss sg13_lv_nmos w=40u l=2u ng=4"
+    drain = "m" if trap is not None else "t"
     lines = [f"Itref   vdd   tref  {REFERENCE:g}", f"XMTREF  tref  tref  {unit}"]
-    lines += [f"XMT{pair}_{index} t{pair} tref {unit}" for pair in ("i", "q") for index in range(units)]
+    lines += [f"XMT{pair}_{index} {drain}{pair} tref {unit}" for pair in ("i", "q") for index in range(units)]
+    if trap is not None:
+        lines += [f"XTRAP{pair} m{pair} t{pair} vss {trap.name}" for pair in ("i", "q")]
     return lines
 
 
@@ -232,7 +240,7 @@ def pair_lines(emitters, units):
 
 
 def deck(emitters, tail, bias_lines, offset=0.0, delay=0.0, measure_offset=False, waves="limiter.txt",
-         bias_figures=(), mirror=False, units=1):
+         bias_figures=(), mirror=False, units=1, trap=None):
     stop = SETTLE + PERIODS / FREQUENCY
     lines = [f".param fin={FREQUENCY:g} drive={DRIVE:g}",
              "",
@@ -248,7 +256,7 @@ def deck(emitters, tail, bias_lines, offset=0.0, delay=0.0, measure_offset=False
              f"Voffi   p0    bi    dc {offset:g}",
              "Voffq   p90   bq    dc 0",
              *pair_lines(emitters, units),
-             *tail_lines(tail, mirror),
+             *tail_lines(tail, mirror, trap),
              "Vci1    vdd   ci1   0",
              "Vci2    vdd   ci2   0",
              "Vcq1    vdd   cq1   0",
@@ -334,7 +342,7 @@ def analyse(path, start=SETTLE, stop=SETTLE + PERIODS / FREQUENCY):
 # -----------------------------------------------------------------------------
 
 def harmonics(folder, ppf, condition="tt", emitters=EMITTERS, tail=TAIL, bias=None, offset=0.0, delay=0.0,
-              seed=None, mirror=False, name="limiter", units=1):
+              seed=None, mirror=False, name="limiter", units=1, trap=None):
     """One transient of the filter driving both pairs on ideal tails, collectors held at VDD.
 
     Each half is units instances of Nx = emitters, as the pair is drawn.
@@ -358,9 +366,14 @@ def harmonics(folder, ppf, condition="tt", emitters=EMITTERS, tail=TAIL, bias=No
         waves.unlink()
 
     bias_lines, includes = bias.bench(folder)
+    if trap is not None:
+        model, cell = folder / "inductor2.spice", folder / f"{trap.name}.spice"
+        model.write_text(inductor.subcircuit())
+        cell.write_text(trap.schematic())
+        includes = [*includes, model, cell]
     bias_figures = ("supply", "drop") if isinstance(bias, TrackingBias) else ()
     body = deck(emitters, tail, bias_lines, offset, delay, measure_offset=seed is not None, waves=waves.name,
-                bias_figures=bias_figures, mirror=mirror, units=units)
+                bias_figures=bias_figures, mirror=mirror, units=units, trap=trap)
     names = ["tail_i", "tail_q", "bias_quiescent", "collectors", "balance", "done", *bias_figures]
     if seed is not None:
         names += ["offset_i", "offset_q"]

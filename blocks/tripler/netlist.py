@@ -39,8 +39,8 @@ def ports(design=DESIGN):
 
 def children(design=DESIGN):
     """Subcircuits of every primitive that the tripler instantiates, by role."""
-    return {"ppf": design.ppf, "bias": design.bias, "mirror": design.mirror, "spiral": design.spiral_cell,
-            "bank": design.bank, "cross": design.cross, "coupling": design.coupling, "limiter": design.limiter}
+    return {"ppf": design.ppf, "mirror": design.mirror, "spiral": design.spiral_cell,
+            "bank": design.bank, "trap": design.trap, "notch": design.notch, "cross": design.cross, "coupling": design.coupling, "limiter": design.limiter}
 
 
 def netlist(design=DESIGN, name="tripler"):

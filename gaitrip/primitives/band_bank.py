@@ -41,9 +41,9 @@ class BandBank:
     """
 
     bits: int = 4
-    capacitance: float = 3.3
-    width: float = 4.2
-    fingers: int = 2
+    capacitance: float = 8.0
+    width: float = 10.5
+    fingers: int = 5
     name: str = "band_bank"
 
     def __post_init__(self):

@@ -57,12 +57,18 @@ def capacitance(admittance, frequency=CARRIER):
     return admittance.imag / (2 * math.pi * frequency)
 
 
+def notch_half(study, condition, frequency=CARRIER):
+    """Admittance (S) that the notch puts on one node when the two nodes swing in opposition."""
+    return 2 / study.networks[condition].notch.at(frequency)
+
+
 def budget(study, condition):
     """Capacitance (F) by part on one tank node, in the order of the table."""
     design = study.design
     parts = {PARTS[part][1]: capacitance(study.budgets[condition][part]) for part in DEVICE_PARTS}
     parts[PARTS["mixer_port"][1]] = capacitance(study.ports[condition].admittance)
     parts["Spiral, own share"] = capacitance(spiral_share(design.spiral))
+    parts["Notch, half in differential mode"] = capacitance(notch_half(study, condition))
     bank = study.banks[condition]
     parts["Bank floor (code 0)"] = bank.capacitance(0)
     parts[f"Bank at code {design.nominal_code}"] = bank.capacitance(design.nominal_code)
@@ -76,6 +82,7 @@ def conductances(study, condition):
     parts[PARTS["mixer_port"][1]] = study.ports[condition].admittance.real
     temperature = kitsim.condition(condition).temp
     parts["Spiral, series loss and shunt"] = (1 / inductor.impedance(design.spiral, CARRIER, temperature)).real
+    parts["Notch, half in differential mode"] = notch_half(study, condition).real
     parts[f"Bank at code {design.nominal_code}"] = study.banks[condition].conductance(design.nominal_code)
     return parts
 
@@ -92,7 +99,7 @@ class Lock:
     tank: Resonance
     swing_mvpk: float
     injected: float             # A, third harmonic into one node
-    injected_mirror: float
+    injected_trap: float        # A, the same through the tail trap and the mirror's units
 
     @property
     def oscillation(self):
@@ -107,8 +114,8 @@ class Lock:
         return lock_range(self.tank.quality, self.injected, self.oscillation)
 
     @property
-    def range_mirror(self):
-        return lock_range(self.tank.quality, self.injected_mirror, self.oscillation)
+    def range_trap(self):
+        return lock_range(self.tank.quality, self.injected_trap, self.oscillation)
 
 
 def lock(study, condition):
@@ -119,9 +126,9 @@ def lock(study, condition):
         return None
 
     # I3 is the pair's differential amplitude, so half of it enters each node
-    run, mirrored = study.limiters[condition], study.mirrored[condition]
+    run, trapped = study.limiters[condition], study.trapped[condition]
     return Lock(condition, study.tanks[condition][nominal], oscillation.swing_mvpk,
-                min(run.i.i3, run.q.i3) / 2, min(mirrored.i.i3, mirrored.q.i3) / 2)
+                min(run.i.i3, run.q.i3) / 2, min(trapped.i.i3, trapped.q.i3) / 2)
 
 
 def bank_model(study, condition):

@@ -54,18 +54,14 @@ def saturation_voltage(voltages, currents, reference, sag=SAG, span=SPAN):
 
 
 def saturation_deck(design, condition, waves):
-    mirror, bias = design.mirror, design.bias
+    mirror = design.mirror
     nmos = f"sg13_lv_nmos w={mirror.width:g}u l={mirror.length:g}u ng={mirror.fingers}"
-    pmos = f"sg13_lv_pmos w={bias.pmos_width:g}u l={bias.pmos_length:g}u ng={bias.pmos_fingers}"
     vdd = kitsim.condition(condition).vdd
     lines = ["Vdd vdd 0 {vdd}",
              f"Inref 0 gn {UNIT_CURRENT:g}", f"XMNREF gn gn 0 0 {nmos}",
              "Vn dn 0 0", f"XMNOUT dn gn 0 0 {nmos}",
-             f"Ipref gp 0 {bias.reference:g}", f"XMPREF gp gp vdd vdd {pmos}",
-             "Vp dp 0 0", f"XMPOUT dp gp vdd vdd {pmos}",
              ".control",
-             f"dc Vn 0 {vdd:g} 1m", "let current = -i(vn)", "let gate = v(gn)", f"wrdata {waves[0]} current gate",
-             f"dc Vp 0 {vdd:g} 1m", "let current = i(vp)", "let gate = v(gp)", f"wrdata {waves[1]} current gate",
+             f"dc Vn 0 {vdd:g} 1m", "let current = -i(vn)", "let gate = v(gn)", f"wrdata {waves} current gate",
              'echo "done = 1"', ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -73,37 +69,30 @@ def saturation_deck(design, condition, waves):
 @dataclass(frozen=True)
 class Saturation:
     nmos: float                 # V, drain-source
-    pmos: float                 # V, source-drain
     nmos_gate: float
-    pmos_gate: float
 
 
 def run_saturation(folder, condition, design=DESIGN):
     folder = Path(folder)
     name = kitsim.condition(condition).name
-    waves = [folder / f"nmos_{name}.txt", folder / f"pmos_{name}.txt"]
-    for path in waves:
-        if path.exists():
-            path.unlink()
-    kitsim.simulate(folder, "saturation", saturation_deck(design, condition, [path.name for path in waves]),
-                    ["done"], condition)
-    vdd = kitsim.condition(condition).vdd
+    waves = folder / f"nmos_{name}.txt"
+    if waves.exists():
+        waves.unlink()
+    kitsim.simulate(folder, "saturation", saturation_deck(design, condition, waves.name), ["done"], condition)
     try:
-        nmos, pmos = (read_wrdata(path, ["current", "gate"]) for path in waves)
+        nmos = read_wrdata(waves, ["current", "gate"])
     except WaveformError as error:
         raise SizingError(f"saturation sweep at {name}: {error}") from error
-    nmos_gate = nmos.signals["gate"][0]
-    pmos_gate = vdd - pmos.signals["gate"][0]
-    return Saturation(saturation_voltage(nmos.time, nmos.signals["current"], nmos_gate),
-                      saturation_voltage([vdd - value for value in pmos.time], pmos.signals["current"], pmos_gate),
-                      nmos_gate, pmos_gate)
+    gate = nmos.signals["gate"][0]
+    return Saturation(saturation_voltage(nmos.time, nmos.signals["current"], gate), gate)
 
 
 # -----------------------------------------------------------------------------
 # Operating point of the tripler
 # -----------------------------------------------------------------------------
 
-TAILS = ("CROSS1", "CROSS2", "COUPLING1", "COUPLING2", "LIMITER1", "LIMITER2", "MBIAS")
+TAILS = ("CROSS1", "CROSS2", "COUPLING1", "COUPLING2", "LIMITER1", "LIMITER2")
+EMITTERS = ("LE1", "LE2")
 
 
 def operating_deck(design=DESIGN, code=None):
@@ -114,13 +103,12 @@ def operating_deck(design=DESIGN, code=None):
     lines = ["Vdd vdd 0 {vdd}", f"Ibias 0 ibias {UNIT_CURRENT:g}", "Vinp inp 0 0", "Vinn inn 0 0"]
     lines += [f"Vb{bit} b{bit} 0 {{vdd}}" if code >> bit & 1 else f"Vb{bit} b{bit} 0 0" for bit in bits]
     lines += [f"Xdut vdd 0 inp inn ibias {pins} loip loin loqp loqn tripler", ".control", "op"]
-    probes = {"supply": "-i(vdd)", "bias": "v(xdut.lbias)", "vdd_level": "v(vdd)",
-              "pmos_reference": "@n.xdut.xbias.xmref.nsg13_lv_pmos[ids]"}
+    probes = {"supply": "-i(vdd)", "vdd_level": "v(vdd)"}
     for port in TAILS:
         probes[f"v_{port.lower()}"] = f"v(xdut.{port.lower()})"
         probes[f"i_{port.lower()}"] = f"@n.xdut.xmirror.xm{port.lower()}.nsg13_lv_nmos[ids]"
-    for output in range(design.bias_outputs):
-        probes[f"pmos_{output}"] = f"@n.xdut.xbias.xmout_{output}.nsg13_lv_pmos[ids]"
+    for node in EMITTERS:
+        probes[f"v_{node.lower()}"] = f"v(xdut.{node.lower()})"
     for stage in (1, 2):
         for half in (1, 2):
             for unit in range(design.limiter_pair_units):
@@ -143,28 +131,21 @@ class OperatingPoint:
     def mirror_current(self, port):
         return self.figures[f"i_{port.lower()}"]
 
-    @property
-    def bias(self):
-        return self.figures["bias"]
-
-    @property
-    def bias_headroom(self):
-        return self.vdd - self.bias
+    def trap_drop(self, stage):
+        """V across a limiter's trap, common emitter over mirror drain."""
+        return self.figures[f"v_le{stage}"] - self.figures[f"v_limiter{stage}"]
 
     @property
     def supply(self):
         return self.figures["supply"]
 
     def branches(self):
-        """Supply current by branch (A), with the limiters' base currents in the bias outputs."""
+        """Supply current by branch (A). The limiters' base currents reach VDD through the filter."""
         bases = sum(value for name, value in self.figures.items() if name.startswith("base_"))
-        pmos = sum(abs(value) for name, value in self.figures.items() if name.startswith("pmos_") and
-                   name != "pmos_reference")
         return {"cross": self.mirror_current("CROSS1") + self.mirror_current("CROSS2"),
                 "coupling": self.mirror_current("COUPLING1") + self.mirror_current("COUPLING2"),
                 "limiter": self.mirror_current("LIMITER1") + self.mirror_current("LIMITER2") - bases,
-                "bias": pmos,
-                "reference": abs(self.figures["pmos_reference"])}
+                "bases": bases}
 
 
 def run_operating_point(folder, condition, includes, design=DESIGN):
@@ -196,9 +177,7 @@ class Headroom:
 
 
 def headrooms(point, saturation):
-    rows = [Headroom(port, point.tail(port), saturation.nmos) for port in TAILS]
-    rows.append(Headroom("BIAS (PMOS)", point.bias_headroom, saturation.pmos))
-    return rows
+    return [Headroom(port, point.tail(port), saturation.nmos) for port in TAILS]
 
 
 def tightest(rows):

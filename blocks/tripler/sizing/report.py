@@ -4,14 +4,16 @@
 
 import argparse
 import math
+import pickle
 import sys
 from pathlib import Path
 
 from gaitrip import inductor, kitsim
+from gaitrip.measure import lock as lock_test
 
 from .. import limiter, render
 from ..design import CARRIER, LOAD_FARAD, LOAD_OHM, UNIT_CURRENT
-from . import CONDITIONS, SIGNED_OFF, SizingError
+from . import CONDITIONS, SIGNED_OFF, SizingError, locked, networks
 from .figures import (CURRENT_LIMIT, HARMONIC, LOAD_TOLERANCE, LOCK_K, LOCK_ROW, greatest, least, load_check, lock,
                       node_capacitance, phase_noise_penalty)
 from .freerun import LEAD_TOLERANCE
@@ -44,7 +46,7 @@ def settings(study):
             "span_mv": f"{SPAN * 1000:g}", "penalty_db": f"{phase_noise_penalty():.2f}", "harmonic": HARMONIC,
             "k": f"{LOCK_K:.4f}", "lock_row_pct": f"{LOCK_ROW * 100:g}", "limit_ma": f"{CURRENT_LIMIT * 1e3:g}",
             "tolerance_pct": f"{LOAD_TOLERANCE * 100:g}", "minutes": f"{study.seconds / 60:.1f}",
-            "unit_ua": f"{UNIT_CURRENT * 1e6:g}", "pmos_reference_ua": f"{design.bias.reference * 1e6:g}",
+            "unit_ua": f"{UNIT_CURRENT * 1e6:g}",
             "offsets_mv": listing(f"{offset * 1e3:g}" for offset in sorted(set(OFFSETS))),
             "drawn_units": design.limiter_pair_units, "drawn_emitters": design.limiter_emitters,
             "limiter_nx": design.limiter_emitters * design.limiter_pair_units}
@@ -124,9 +126,78 @@ def supply_statements(study):
     return found
 
 
+def network_statements(study):
+    design = study.design
+    notch = {condition: study.networks[condition].notch_resonance for condition in CONDITIONS}
+    trapped = {condition: min(study.trapped[condition].i.i3, study.trapped[condition].q.i3) /
+               min(study.limiters[condition].i.i3, study.limiters[condition].q.i3) for condition in CONDITIONS}
+    common = {}
+    for condition in CONDITIONS:
+        for code, sweep in study.networks[condition].common.items():
+            for frequency, magnitude in sweep.interior_peaks():
+                common[f"{frequency / 1e9:.1f} GHz at {condition}, code {code}"] = frequency
+    return {"trap_formula_ghz": f"{networks.formula_resonance(design.trap.inductance, design.trap.capacitance) / 1e9:.2f}",
+            "notch_formula_ghz": f"{networks.formula_resonance(design.notch.inductance, design.notch.capacitance) / 1e9:.2f}",
+            "trap_tt_ghz": f"{study.networks['tt'].trap_resonance / 1e9:.2f}",
+            "notch_low_at": least(notch), "notch_low_ghz": f"{notch[least(notch)] / 1e9:.2f}",
+            "notch_high_at": greatest(notch), "notch_high_ghz": f"{notch[greatest(notch)] / 1e9:.2f}",
+            "trap_low": f"{min(trapped.values()):.2f}", "trap_low_at": least(trapped),
+            "trap_high": f"{max(trapped.values()):.2f}",
+            "common_low": min(common, key=common.get) if common else "",
+            "common_high": max(common, key=common.get) if common else "",
+            "sweep_common": f"{networks.COMMON_SWEEP[0] / 1e9:g} to {networks.COMMON_SWEEP[1] / 1e9:g}"}
+
+
+def scan_statements(study):
+    top = study.design.top_code
+    found = {"no_run": listing(condition for condition in CONDITIONS if not study.scans[condition].runs())}
+    scans = {condition: study.scans[condition] for condition in CONDITIONS if study.scans[condition].runs()}
+    middles = {condition: scan.at(scan.middle()) for condition, scan in scans.items()}
+    found["ends_reached"] = listing(condition for condition, scan in scans.items() if scan.reaches_end())
+    found["split_runs"] = listing(condition for condition, scan in scans.items() if len(scan.runs()) > 1)
+    swing = {condition: item.swing_mvpk for condition, item in middles.items()}
+    rejection = {condition: item.reject_10g_db for condition, item in middles.items()}
+    error = {condition: abs(item.iq_error_deg) for condition, item in middles.items()}
+    supply = {condition: item.supply_ma for condition, item in middles.items()}
+    peaks = {condition: scan.vce_peak().vce_peak_v for condition, scan in scans.items()}
+    if middles:
+        found.update({"swing_least": least(swing), "swing_least_mv": f"{swing[least(swing)]:.0f}",
+                      "reject_least": least(rejection), "reject_least_db": f"{rejection[least(rejection)]:.1f}",
+                      "iq_worst": greatest(error), "iq_worst_deg": f"{error[greatest(error)]:.2f}",
+                      "supply_worst": greatest(supply), "supply_worst_ma": f"{supply[greatest(supply)]:.2f}",
+                      "vce_worst": greatest(peaks), "vce_worst_v": f"{peaks[greatest(peaks)]:.3f}",
+                      "vce_worst_code": scans[greatest(peaks)].vce_peak().code,
+                      "vce_worst_device": scans[greatest(peaks)].vce_peak().vce_device,
+                      "vce_margin_v": f"{VCE_LIMIT - peaks[greatest(peaks)]:.3f}"})
+    ranges = {condition: locked.lock_range(*edges) for condition, edges in study.edges.items()}
+    found["range_least"] = least(ranges) if ranges else ""
+    found["range_least_pct"] = f"{100 * ranges[least(ranges)]:.2f}" if ranges else ""
+    lows = {condition: edges[0].locked for condition, edges in study.edges.items()}
+    highs = {condition: edges[1].locked for condition, edges in study.edges.items()}
+    found["low_worst"] = greatest(lows) if lows else ""
+    found["low_worst_ghz"] = f"{lows[greatest(lows)] / 1e9:.3f}" if lows else ""
+    found["high_worst"] = least(highs) if highs else ""
+    found["high_worst_ghz"] = f"{highs[least(highs)] / 1e9:.3f}" if highs else ""
+    found["ends_locked"] = listing(f"code {code} at {condition} with the spiral capacitance scaled by {scale:g}"
+                                   for (scale, condition), results in study.ends.items()
+                                   for code, item in results.items() if item.locked)
+    found["top"] = top
+    found["settle_ns"] = f"{locked.SETTLE * 1e9:g}"
+    found["watch_ns"] = f"{locked.WATCH * 1e9:g}"
+    found["drift_rad"] = f"{lock_test.DRIFT_LIMIT:g}"
+    found["share_limit"] = f"{lock_test.SHARE_LIMIT:g}"
+    found["slice_periods"] = locked.SLICE_PERIODS
+    found["resolution_pct"] = f"{locked.RESOLUTION * 100:g}"
+    found["reach_pct"] = f"{locked.REACH * 100:g}"
+    found["drive_v"] = f"{locked.DRIVE:g}"
+    found["vce_limit"] = f"{VCE_LIMIT:g}"
+    return found
+
+
 def facts(study):
     found = settings(study)
-    for part in (tank_statements, lock_statements, freerun_statements, supply_statements):
+    for part in (tank_statements, lock_statements, freerun_statements, supply_statements, network_statements,
+                 scan_statements):
         found.update(part(study))
     return found
 
@@ -135,14 +206,19 @@ def facts(study):
 # Command line
 # -----------------------------------------------------------------------------
 
+VCE_LIMIT = 1.4                 # V, the vce_peak row
+
 SECTIONS = (("spiral", "Spiral at 30 GHz"), ("budget", "Node capacitance at 30 GHz, one tank node"),
             ("conductance", "Node conductance at 30 GHz, one tank node"),
-            ("tank", "Loaded tank without negative resistance"), ("limiter", "Limiter, ideal tails"),
-            ("mirrored", "Limiter, tail mirror units"), ("product", "Lock range against 10 GHz rejection"),
+            ("tank", "Loaded tank without negative resistance"), ("filters", "Tail trap and notch"),
+            ("common", "Tank common and differential mode"), ("limiter", "Limiter, ideal tails"),
+            ("mirrored", "Limiter, tail mirror units"), ("trapped", "Limiter, tail trap"), ("product", "Lock range against 10 GHz rejection"),
             ("lock", "Lock range by formula at the nominal code"), ("bank", "Band bank"),
             ("bank_check", "Band bank step model against the tank run (GHz)"),
             ("freerun", "Free-running frequency (GHz) against band code"),
-            ("freerun_summary", "Code nearest 30 GHz"), ("saturation", "Mirror saturation voltage"),
+            ("freerun_summary", "Code nearest 30 GHz"), ("scan", "Injected ring at the middle locked code"),
+            ("near", "Injected ring near each locked run"), ("edges", "Lock edges at the middle code"),
+            ("ends", "End codes with the spiral capacitance scaled"), ("saturation", "Mirror saturation voltage"),
             ("headroom", "Tail nodes (V) and their margin over saturation"), ("tightest", "Tightest tail node"),
             ("current", "Supply current by branch"), ("port", "Mixer LO-port load at 30 GHz"),
             ("offset", "Limiter offset budget for 20 dB at 20 GHz"), ("mismatch", "Limiter mismatch"))
@@ -161,6 +237,10 @@ def main(argv=None):
         # The datasheet names its commit, so fail before the runs rather than after
         commit = inductor.source_commit() if arguments.report else None
         study = run_study(arguments.folder, arguments.jobs)
+
+        # Kept with the runs, so that a failing table can be mended without running them again
+        with open(arguments.folder / "study.pickle", "wb") as file:
+            pickle.dump(study, file)
         found = tables(study)
         statements = facts(study)
     except (SizingError, kitsim.KitError, limiter.LimiterError, RuntimeError, ValueError) as error:

@@ -14,11 +14,12 @@ from gaitrip.characterise import switch
 
 from .. import benches, limiter, mixer_port, netlist
 from ..design import DESIGN, Design
-from . import CONDITIONS, SIGNED_OFF, freerun, headroom, tank
+from . import CONDITIONS, SIGNED_OFF, freerun, headroom, locked, networks, tank
 
 OFFSETS           = (0.0, 5e-3, -10e-3, 10e-3, 15e-3, -20e-3, 20e-3, 25e-3, 30e-3, 35e-3, 40e-3, 50e-3)
 OFFSET_CONDITIONS = ("tt", "slow")
 SAMPLES           = 40
+CAPACITANCE_SCALES = (0.7, 1.3)   # every spiral's capacitance, for the end codes of the bank
 
 
 def render(folder, design=DESIGN):
@@ -30,6 +31,13 @@ def render(folder, design=DESIGN):
     model.write_text(inductor.subcircuit())
     bench.write_text(benches.freerun())
     return (schematic, model), bench
+
+
+def scaled_includes(folder, includes, scale):
+    """The includes with the spiral model's capacitances scaled."""
+    model = Path(folder) / f"inductor2_c{scale:g}.spice"
+    model.write_text(inductor.subcircuit(scale))
+    return (includes[0], model)
 
 
 @dataclass
@@ -47,6 +55,11 @@ class Study:
     points: dict = field(default_factory=dict)
     sweeps: dict = field(default_factory=dict)
     samples: dict = field(default_factory=dict)
+    trapped: dict = field(default_factory=dict)
+    networks: dict = field(default_factory=dict)
+    scans: dict = field(default_factory=dict)
+    edges: dict = field(default_factory=dict)
+    ends: dict = field(default_factory=dict)
     seconds: float = math.nan
 
 
@@ -88,6 +101,8 @@ def submit_limiters(pool, folder, ppf, design):
     for condition in CONDITIONS:
         pool.submit(("mirrored", condition), limiter.harmonics, folder / "limiter_mirror" / condition, ppf,
                     condition, mirror=True, **limiter_keywords(design))
+        pool.submit(("trapped", condition), limiter.harmonics, folder / "limiter_trap" / condition, ppf,
+                    condition, mirror=True, trap=design.trap, **limiter_keywords(design))
     for condition in OFFSET_CONDITIONS:
         for offset in OFFSETS:
             pool.submit(("offset", condition, offset), limiter.harmonics,
@@ -108,6 +123,8 @@ def submit_conditions(pool, folder, ppf, includes, design):
                     condition, design)
         pool.submit(("operating", condition), headroom.run_operating_point, folder / "operating" / condition,
                     condition, includes, design)
+        pool.submit(("networks", condition), networks.run_networks, folder / "networks" / condition, condition,
+                    includes, design)
     for condition in SIGNED_OFF:
         pool.submit(("switch", condition), switch.characterise, design.bank_switch_width,
                     design.bank_switch_fingers, design.bank_unit_ff, condition, folder / "switch" / condition)
@@ -128,8 +145,46 @@ def collect_freeruns(pool, folder, includes, codes):
     return found
 
 
+def submit_scans(pool, folder, includes, design):
+    for condition in CONDITIONS:
+        for code in design.bank.codes:
+            pool.submit(("scan", condition, code), locked.run, folder / "lockscan" / condition / f"code{code}",
+                        condition, code, locked.FREQUENCY, includes, design)
+    for scale in CAPACITANCE_SCALES:
+        scaled = scaled_includes(folder, includes, scale)
+        for condition in CONDITIONS:
+            for code in (0, design.top_code):
+                pool.submit(("end", scale, condition, code), locked.run,
+                            folder / "ends" / f"c{scale:g}" / condition / f"code{code}", condition, code,
+                            locked.FREQUENCY, scaled, design)
+
+
+def collect_scans(pool, folder, includes, found):
+    """Each condition's run of locked codes, then the edges at its middle code."""
+    design = found.design
+    for condition in CONDITIONS:
+        found.scans[condition] = locked.Scan(condition, tuple(pool.result(("scan", condition, code))
+                                                              for code in design.bank.codes))
+    for condition in CONDITIONS:
+        scan = found.scans[condition]
+        if not scan.runs():
+            continue
+        for side in (-1, 1):
+            pool.submit(("edge", condition, side), locked.edge, folder / "edges" / condition / str(side), condition,
+                        scan.middle(), side, includes, design)
+    for scale in CAPACITANCE_SCALES:
+        for condition in CONDITIONS:
+            found.ends[(scale, condition)] = {code: pool.result(("end", scale, condition, code))
+                                              for code in (0, design.top_code)}
+    for condition in CONDITIONS:
+        if found.scans[condition].runs():
+            found.edges[condition] = tuple(pool.result(("edge", condition, side)) for side in (-1, 1))
+
+
 def collect(pool, found):
     for condition in CONDITIONS:
+        found.trapped[condition] = pool.result(("trapped", condition))
+        found.networks[condition] = pool.result(("networks", condition))
         found.limiters[condition] = pool.result(("limiter", condition))
         found.mirrored[condition] = pool.result(("mirrored", condition))
         found.tanks[condition] = pool.result(("tank", condition))
@@ -159,9 +214,11 @@ def run_study(folder, jobs, design=DESIGN):
         for condition in CONDITIONS:
             pool.submit(("freerun", condition), freerun.run, folder / "freerun" / condition, condition,
                         bench.read_text(), includes, codes)
+        submit_scans(pool, folder, includes, design)
         submit_limiters(pool, folder, ppf, design)
         submit_conditions(pool, folder, ppf, includes, design)
         found.freeruns = collect_freeruns(pool, folder, includes, codes)
+        collect_scans(pool, folder, includes, found)
         collect(pool, found)
     except BaseException:
         pool.close(failed=True)

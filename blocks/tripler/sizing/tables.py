@@ -10,7 +10,7 @@ from gaitrip.templates import simple_table as table
 
 from .. import limiter
 from ..design import LOAD_FARAD, LOAD_OHM, UNIT_CURRENT, rppd_value
-from . import CONDITIONS, SIGNED_OFF
+from . import CONDITIONS, SIGNED_OFF, locked, networks
 from .figures import (CURRENT_LIMIT, LOCK_ROW, bank_model, budget, conductances, femto, lock, node_capacitance,
                       offset_budget, offset_points, rejection_product)
 from .headroom import headrooms, tightest
@@ -22,18 +22,26 @@ def yes(flag):
     return "yes" if flag else "no"
 
 
+def coil(spiral):
+    turns = "turn" if spiral.turns == 1 else "turns"
+    return (f"{spiral.turns} {turns}, w {spiral.width:g} µm, s {spiral.spacing:g} µm, inner {spiral.inner:g} µm, "
+            f"{inductor.elements(spiral).inductance * 1e12:.0f} pH")
+
+
 def design_table(design):
-    spiral, bias, bank = design.spiral, design.bias, design.bank
-    rows = [("Tank spiral", f"{spiral.turns} turn, w {spiral.width:g} µm, s {spiral.spacing:g} µm, "
-                            f"inner {spiral.inner:g} µm"),
+    spiral, bank, trap, notch = design.spiral, design.bank, design.trap, design.notch
+    rows = [("Tank spiral", coil(spiral)),
+            ("Tail trap", f"{coil(trap.spiral)}, cmim {trap.capacitor_side:g} µm ({femto(trap.capacitance):.1f} fF)"),
+            ("10 GHz notch", f"{coil(notch.spiral)} between two cmim of {notch.capacitor_side:g} µm "
+                             f"({femto(notch.half_capacitance):.0f} fF each), rppd {notch.bias} to VSS on each "
+                             "spiral port"),
             ("Cross pair", f"Nx {design.cross_emitters} per half, {design.cross_units} units, "
                            f"{design.cross_current * 1e3:g} mA"),
             ("Coupling pair", f"Nx {design.coupling_emitters} per half, {design.coupling_units} units, "
                               f"{design.coupling_current * 1e3:g} mA"),
             ("Limiter pair", f"{design.limiter_pair_units} x Nx {design.limiter_emitters} per half, "
                              f"{design.limiter_units} units, {design.limiter_current * 1e3:g} mA"),
-            ("Limiter base bias", f"{design.bias_outputs} PMOS outputs of {bias.reference * 1e6:g} µA, "
-                                  f"{bias.resistance:.0f} Ω, drop {bias.drop:.3f} V"),
+            ("Limiter base bias", "VDD, through the filter's bias resistors"),
             ("R1, R2", f"rppd {design.base_rppd}, {rppd_value(design.base_resistance):.0f} Ω"),
             ("De-Q resistor", f"rppd {design.dequeue_rppd}" if design.dequeue_rppd else "none"),
             ("Band bank", f"{bank.bits} bits, unit {bank.unit_capacitance * 1e15:.2f} fF "
@@ -123,9 +131,12 @@ def product_table(study):
     rows = []
     for condition in CONDITIONS:
         h = min(study.limiters[condition].i.h, study.limiters[condition].q.h)
-        product = rejection_product(h)
-        rows.append((condition, f"{h:.3f}", f"{product:.3f}", f"{20 * math.log10(product / LOCK_ROW):.1f}"))
-    return table(("Condition", "h least", "LR Rj", f"Rj at {LOCK_ROW * 100:g} % (dB)"), rows)
+        trapped = min(study.trapped[condition].i.h, study.trapped[condition].q.h)
+        product, through = rejection_product(h), rejection_product(trapped)
+        rows.append((condition, f"{h:.3f}", f"{product:.3f}", f"{20 * math.log10(product / LOCK_ROW):.1f}",
+                     f"{trapped:.3f}", f"{through:.3f}", f"{20 * math.log10(through / LOCK_ROW):.1f}"))
+    return table(("Condition", "h ideal", "LR Rj ideal", f"Rj at {LOCK_ROW * 100:g} % (dB)", "h trap", "LR Rj trap",
+                  f"Rj at {LOCK_ROW * 100:g} % trap (dB)"), rows)
 
 
 def lock_table(study):
@@ -138,9 +149,9 @@ def lock_table(study):
         tank = found.tank
         rows.append((condition, f"{tank.quality:.2f}", f"{tank.resistance:.0f}", f"{found.swing_mvpk:.0f}",
                      f"{found.oscillation * 1e3:.3f}", f"{found.injected * 1e3:.3f}", f"{found.ratio:.3f}",
-                     f"{found.range * 100:.2f}", f"{found.range_mirror * 100:.2f}"))
+                     f"{found.range * 100:.2f}", f"{found.range_trap * 100:.2f}"))
     return table(("Condition", "Q_T", "Rp (Ω)", "Swing (mV)", "I_osc (mA)", "I_inj (mA)", "I_inj/I_osc",
-                  "Range (%)", "Mirror tail (%)"), rows)
+                  "Range (%)", "Trap tail (%)"), rows)
 
 
 # -----------------------------------------------------------------------------
@@ -200,8 +211,7 @@ def headroom_tables(study):
     rows = []
     for condition in CONDITIONS:
         found = study.saturations[condition]
-        rows.append((condition, f"{found.nmos_gate:.3f}", f"{found.nmos:.3f}", f"{found.pmos_gate:.3f}",
-                     f"{found.pmos:.3f}"))
+        rows.append((condition, f"{found.nmos_gate:.3f}", f"{found.nmos:.3f}"))
     grid = {condition: headrooms(study.points[condition], study.saturations[condition]) for condition in CONDITIONS}
     nodes = []
     for index, row in enumerate(grid["tt"]):
@@ -214,15 +224,14 @@ def headroom_tables(study):
     for condition in CONDITIONS:
         row = tightest(grid[condition])
         least.append((condition, row.node, f"{row.voltage:.3f}", f"{row.saturation:.3f}", f"{row.margin:+.3f}"))
-    return {"saturation": table(("Condition", "NMOS VGS (V)", "NMOS Vsat (V)", "PMOS VSG (V)", "PMOS Vsat (V)"),
-                                rows),
+    return {"saturation": table(("Condition", "VGS (V)", "Vsat (V)"), rows),
             "headroom": table(("Node", *CONDITIONS), nodes),
             "tightest": table(("Condition", "Node", "Voltage (V)", "Vsat (V)", "Margin (V)"), least)}
 
 
 def current_table(study):
-    labels = {"cross": "Cross pairs", "coupling": "Coupling pairs", "limiter": "Limiters",
-              "bias": "Bias outputs", "reference": "Bias reference"}
+    labels = {"cross": "Cross pairs", "coupling": "Coupling pairs", "limiter": "Limiter collectors",
+              "bases": "Limiter bases"}
     currents = {condition: study.points[condition].branches() for condition in CONDITIONS}
     rows = [(labels[name], *(f"{currents[condition][name] * 1e3:.3f}" for condition in CONDITIONS)) for name in labels]
     rows.append(("Sum of branches", *(f"{sum(currents[condition].values()) * 1e3:.3f}" for condition in CONDITIONS)))
@@ -285,4 +294,102 @@ def tables(study):
     found.update(bank_tables(study))
     found.update(freerun_tables(study))
     found.update(headroom_tables(study))
+    found.update(network_tables(study))
+    found.update(scan_tables(study))
+    found["trapped"] = trapped_table(study)
+    found["ends"] = ends_table(study)
     return found
+
+
+# -----------------------------------------------------------------------------
+# Trap, notch and common mode
+# -----------------------------------------------------------------------------
+
+def network_tables(study):
+    design = study.design
+    rows = []
+    for condition in CONDITIONS:
+        found = study.networks[condition]
+        rows.append((condition, f"{found.trap_resonance / 1e9:.2f}", f"{found.trap_at:.0f}",
+                     f"{found.notch_resonance / 1e9:.2f}", f"{found.notch_at:.1f}",
+                     f"{100 * found.asymmetry(networks.TRAP_AT):.2f}",
+                     f"{100 * found.asymmetry(networks.CARRIER_AT):.2f}"))
+    filters = table(("Condition", "Trap f_res (GHz)", "Trap |Z| 20 GHz (Ω)", "Notch f_res (GHz)",
+                     "Notch |Z| 10 GHz (Ω)", "Sides 20 GHz (%)", "Sides 30 GHz (%)"), rows)
+    modes = []
+    for condition in CONDITIONS:
+        found = study.networks[condition]
+        for code in sorted(found.common):
+            common = found.common[code]
+            peaks = common.interior_peaks()
+            peak = max(peaks, key=lambda item: item[1]) if peaks else None
+            modes.append((condition, code, f"{peak[0] / 1e9:.1f}" if peak else "none",
+                          f"{peak[1]:.0f}" if peak else "",
+                          *(f"{abs(common.at(frequency)):.0f}" for frequency in networks.RING_HARMONICS),
+                          f"{abs(found.differential[code].at(networks.CARRIER_AT)):.0f}"))
+    common = table(("Condition", "Code", "CM peak (GHz)", "CM peak |Z| (Ω)",
+                    *(f"CM |Z| {frequency / 1e9:g} GHz (Ω)" for frequency in networks.RING_HARMONICS),
+                    "DM |Z| 30 GHz (Ω)"), modes)
+    return {"filters": filters, "common": common}
+
+
+def trapped_table(study):
+    rows = []
+    for condition in CONDITIONS:
+        ideal, mirrored, trapped = study.limiters[condition], study.mirrored[condition], study.trapped[condition]
+        least = {name: min(run.i.i3, run.q.i3) for name, run in (("ideal", ideal), ("mirror", mirrored),
+                                                                 ("trap", trapped))}
+        rows.append((condition, f"{least['ideal'] * 1e3:.3f}", f"{least['mirror'] * 1e3:.3f}",
+                     f"{least['trap'] * 1e3:.3f}", f"{least['mirror'] / least['ideal']:.2f}",
+                     f"{least['trap'] / least['ideal']:.2f}", f"{min(trapped.i.h, trapped.q.h):.3f}",
+                     f"{trapped.imbalance_db:+.2f}", f"{trapped.tail_quiescent_v:.3f}"))
+    return table(("Condition", "I3 ideal (mA)", "I3 mirror (mA)", "I3 trap (mA)", "Mirror/ideal", "Trap/ideal",
+                  "h trap", "I3 Q/I trap (dB)", "Emitter q (V)"), rows)
+
+
+# -----------------------------------------------------------------------------
+# Injected ring
+# -----------------------------------------------------------------------------
+
+def scan_tables(study):
+    top = study.design.top_code
+    summary, near, edges = [], [], []
+    for condition in CONDITIONS:
+        scan = study.scans[condition]
+        if not scan.runs():
+            summary.append((condition, "none", *[""] * 9))
+            continue
+        first, last = scan.run()
+        middle = scan.at(scan.middle())
+        worst = scan.vce_peak()
+        summary.append((condition, f"{first} to {last}", middle.code, f"{middle.swing_mvpk:.0f}",
+                        f"{middle.reject_10g_db:.1f}", f"{middle.reject_20g_db:.0f}", f"{middle.iq_error_deg:+.2f}",
+                        f"{middle.supply_ma:.2f}", f"{middle.vce_peak_v:.3f}",
+                        f"{worst.vce_peak_v:.3f} (code {worst.code})", yes(first == 0 or last == top)))
+        for item in scan.near():
+            near.append((condition, item.code, "yes" if item.locked else "no", f"{item.drift:.3f}",
+                         f"{item.share:.2f}", f"{item.swing_mvpk:.0f}", f"{item.reject_10g_db:.1f}", f"{item.vce_peak_v:.3f}",
+                         item.vce_device, f"{item.drain_min_v:.3f}"))
+        if condition in study.edges:
+            low, high = study.edges[condition]
+            span = locked.lock_range(low, high)
+            ratio = 10 ** (-middle.reject_10g_db / 20)
+            edges.append((condition, middle.code, f"{low.locked / 1e9:.3f}", f"{high.locked / 1e9:.3f}",
+                          f"{100 * span:.2f}", f"{middle.reject_10g_db:.1f}", f"{span / ratio:.2f}"))
+    return {"scan": table(("Condition", "Locked run", "Code", "Swing (mV)", "10 GHz rej. (dB)", "20 GHz rej. (dB)",
+                           "I/Q error (°)", "Supply (mA)", "Vce (V)", "Peak Vce near run (V)", "End code"),
+                          summary),
+            "near": table(("Condition", "Code", "Locked", "Drift (rad)", "30 GHz share", "Swing (mV)",
+                           "10 GHz rej. (dB)",
+                           "Peak Vce (V)", "Device", "Mirror drain min (V)"), near),
+            "edges": table(("Condition", "Code", "Low edge (GHz)", "High edge (GHz)", "Range (%)",
+                            "10 GHz rej. (dB)", "LR·Rj"), edges)}
+
+
+def ends_table(study):
+    top = study.design.top_code
+    rows = []
+    for (scale, condition), found in sorted(study.ends.items(), key=lambda item: (item[0][0],
+                                                                                  CONDITIONS.index(item[0][1]))):
+        rows.append((f"{scale:g}", condition, yes(found[0].locked), yes(found[top].locked)))
+    return table(("Spiral C scale", "Condition", "Code 0 locks", f"Code {top} locks"), rows)

@@ -43,7 +43,7 @@ The filter's ports are given in the table below. Its sections are 250 Ω and 63.
 | BIAS | DC level of the outputs, fed from outside (Metal5) |
 | VSS | guard ring, substrate and resistor bulk (Metal1) |
 
-The tripler exists as a schematic only, rendered by `blocks/tripler/netlist.py` from the design values in `blocks/tripler/design.py` and built from the primitives' own subcircuits. Each of its two stages has a spiral per side to VDD, a four-bit band bank on each tank node, a cross-coupled pair, a coupling pair driven through R1 and R2 by the other stage, and a limiter on one pair of filter phases. The polyphase filter, the limiter's base bias (`templates/limiter_bias.spice.j2`) and the tail mirror (an 81-unit `mirror_array`) are shared. Its ports follow the table below.
+The tripler exists as a schematic only, rendered by `blocks/tripler/netlist.py` from the design values in `blocks/tripler/design.py` and built from the primitives' own subcircuits. Each of its two stages has a spiral per side to VDD, a four-bit band bank on each tank node, a symmetric 10 GHz notch across the tank (`gaitrip/primitives/notch.py`), a cross-coupled pair, a coupling pair driven through R1 and R2 by the other stage, and a limiter on one pair of filter phases whose tail runs through a 20 GHz trap (`gaitrip/primitives/tail_trap.py`). The polyphase filter, whose bias pin holds the limiters' bases on VDD, and the tail mirror (a 123-unit `mirror_array`) are shared. Its ports follow the table below.
 
 | Port | Description |
 |---|---|
@@ -54,7 +54,7 @@ The tripler exists as a schematic only, rendered by `blocks/tripler/netlist.py` 
 | LOIP, LOIN | I output, stage 1 tank |
 | LOQP, LOQN | Q output, stage 2 tank, leading I by 90° |
 
-The band bank (`gaitrip/primitives/band_bank.py`) is a schematic too: bit k holds 2^k cap_cmim units on one bottom plate, switched to VSS by sg13_lv_nmos units written with the kit device's own multiplier. The sizing figures are in `doc/sizing.rst`, which `make sizing` writes with the sizing study of `blocks/tripler/sizing/`.
+The band bank (`gaitrip/primitives/band_bank.py`), the trap and the notch are schematics too. In the bank bit k holds 2^k cap_cmim units on one bottom plate, switched to VSS by sg13_lv_nmos units written with the kit device's own multiplier. The sizing figures are in `doc/sizing.rst`, which `make sizing` writes with the sizing study of `blocks/tripler/sizing/`.
 
 The library under `gaitrip/` holds the primitives, the Magic writer, the kit runner, the inductor model, the extraction, the measurements, the layout checks and the characterisation of its own cells (switch and band bank). It never imports a block, and `tests/test_imports.py` fails where it does. Each block has its own folder under `blocks/`. The tripler's folder holds its design values, its netlist writer, its benches, its sizing study with the report template, and the characterisations that only it uses (limiter, mixer LO port).
 
