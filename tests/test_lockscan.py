@@ -153,6 +153,12 @@ def test_longest_run_in_both_orders_and_the_lower_on_a_tie(pattern, runs, run):
     assert scan(pattern).run() == run
 
 
+def test_a_code_left_out_splits_the_run():
+    found = Scan("tt", tuple(result(code) for code in (0, 1, 3, 4, 5)))
+    assert found.runs() == [(0, 1), (3, 5)]
+    assert found.run() == (3, 5)
+
+
 def test_no_locked_code_fails():
     with pytest.raises(SizingError, match="no code locks"):
         scan("....").run()

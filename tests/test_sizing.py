@@ -13,7 +13,7 @@ import pytest
 from blocks.tripler import benches
 from blocks.tripler.design import CARRIER, DESIGN, LOAD_FARAD, LOAD_OHM
 from blocks.tripler.mixer_port import PortFigures
-from blocks.tripler.sizing import SizingError, freerun, report, study, tank
+from blocks.tripler.sizing import SizingError, freerun, networks, report, study, tank
 from blocks.tripler.sizing.figures import (greatest, least, load_check, lock_range, oscillation_current,
                                            phase_noise_penalty)
 from blocks.tripler.sizing.freerun import FreeRun, Oscillation
@@ -62,7 +62,7 @@ def test_missing_sweep_fails(tmp_path):
 
 def test_design_tank_resonates_in_the_sweep(tmp_path):
     includes, _ = study.render(tmp_path)
-    tanks = tank.run_tank(tmp_path / "tank", "tt", includes, codes=(0, 15))
+    tanks = networks.run_tank(tmp_path / "tank", "tt", includes, codes=(0, 15))
     parts = tank.run_budget(tmp_path / "budget", "tt", includes)
 
     assert tank.SWEEP[0] < tanks[15].frequency < tanks[0].frequency < tank.SWEEP[1]

@@ -2,10 +2,8 @@
 # notch.py                 Symmetric series LC notch across a tank
 # -----------------------------------------------------------------------------
 
-import argparse
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from .. import inductor, templates
 from .guard_ring import snap
@@ -71,16 +69,3 @@ class Notch:
                                 capacitance=f"{self.half_capacitance * 1e15:.1f}",
                                 resonance=f"{self.resonance() / 1e9:.2f}")
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the notch's schematic")
-    parser.add_argument("--schematic", default="build/netlists/notch.spice")
-    parser.add_argument("--name", default=Notch.name)
-    arguments = parser.parse_args(argv)
-    path = Path(arguments.schematic)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(Notch(name=arguments.name).schematic())
-
-
-if __name__ == "__main__":
-    main()

@@ -2,10 +2,8 @@
 # tail_trap.py             Spiral and cmim trap in a limiter tail
 # -----------------------------------------------------------------------------
 
-import argparse
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from .. import inductor, templates
 from .guard_ring import snap
@@ -60,16 +58,3 @@ class TailTrap:
                                 capacitance=f"{self.capacitance * 1e15:.1f}",
                                 resonance=f"{self.resonance() / 1e9:.1f}")
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the tail trap's schematic")
-    parser.add_argument("--schematic", default="build/netlists/tail_trap.spice")
-    parser.add_argument("--name", default=TailTrap.name)
-    arguments = parser.parse_args(argv)
-    path = Path(arguments.schematic)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(TailTrap(name=arguments.name).schematic())
-
-
-if __name__ == "__main__":
-    main()

@@ -11,7 +11,7 @@ from gaitrip.measure.quadrature import WaveformError, read_wrdata
 
 from ..design import DESIGN
 from . import SizingError
-from .tank import MODES, stage_lines
+from .tank import MODES, SWEEP, resonance, stage_lines, tank_codes
 
 TRAP_SWEEP      = (5e9, 40e9, 3501)
 NOTCH_SWEEP     = (5e9, 40e9, 3501)
@@ -116,6 +116,15 @@ def stage_circuit(code, label, mode, design=DESIGN):
              f"I{label}n 0 t_{label}n dc 0 ac 1 {0 if sign > 0 else 180}",
              *stage_lines(code, label, design)]
     return lines, f"v(t_{label}p)"
+
+
+def run_tank(folder, condition, includes, design=DESIGN, codes=None):
+    """Differential resonance of one node of a stage, with the notch across the two nodes, by code."""
+    codes = tank_codes(design) if codes is None else codes
+    circuits = {f"c{code}": stage_circuit(code, f"c{code}", "differential", design) for code in codes}
+    found = run_impedances(folder, condition, circuits, includes, SWEEP, "tank")
+    return {code: resonance(found[f"c{code}"].frequencies, [1 / value for value in found[f"c{code}"].impedances])
+            for code in codes}
 
 
 # -----------------------------------------------------------------------------

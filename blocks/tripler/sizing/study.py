@@ -114,7 +114,7 @@ def submit_conditions(pool, folder, ppf, includes, design):
     for condition in CONDITIONS:
         pool.submit(("limiter", condition), limiter.harmonics, folder / "limiter" / condition, ppf, condition,
                     **limiter_keywords(design))
-        pool.submit(("tank", condition), tank.run_tank, folder / "tank" / condition, condition, includes, design)
+        pool.submit(("tank", condition), networks.run_tank, folder / "tank" / condition, condition, includes, design)
         pool.submit(("budget", condition), tank.run_budget, folder / "budget" / condition, condition, includes,
                     design)
         pool.submit(("port", condition), mixer_port.port, condition, folder / "mixer_port" / condition)

@@ -204,14 +204,6 @@ def run_sweep(folder, condition, circuits, includes=(), sweep=SWEEP, name="tank"
     return {label: resonance(*found) for label, found in read_sweep(waves, list(circuits)).items()}
 
 
-def run_tank(folder, condition, includes, design=DESIGN, codes=None):
-    """Differential resonance of one node of a stage, with the notch across the two nodes, by code."""
-    codes = tank_codes(design) if codes is None else codes
-    circuits = {f"c{code}": ("differential", stage_lines(code, f"c{code}", design)) for code in codes}
-    found = run_stage(folder, condition, circuits, includes)
-    return {code: resonance(*found[f"c{code}"][:2]) for code in codes}
-
-
 # -----------------------------------------------------------------------------
 # Both nodes of one stage with the notch across them
 # -----------------------------------------------------------------------------
@@ -225,39 +217,3 @@ def stage_lines(code, tag, design=DESIGN, notch=True):
     if notch:
         lines.append(f"X{tag}notch t_{tag}p t_{tag}n 0 {design.notch.name}")
     return lines
-
-
-def stage_deck(circuits, waves, sweep=SWEEP):
-    """AC run of two-node circuits, each fed 1 A into node p and +-1 A into node n by its mode."""
-    start, stop, points = sweep
-    lines, vectors, prints = ["Vdd vdd 0 {vdd}"], [], []
-    for label, (mode, circuit) in circuits.items():
-        sign = MODES[mode]
-        lines += [f"I{label}p 0 t_{label}p dc 0 ac 1", f"I{label}n 0 t_{label}n dc 0 ac {abs(sign)} {0 if sign > 0 else 180}",
-                  *circuit]
-        prints += [f"let g_{label} = real(1 / v(t_{label}p))", f"let b_{label} = imag(1 / v(t_{label}p))",
-                   f"let h_{label} = real(1 / v(t_{label}n))", f"let k_{label} = imag(1 / v(t_{label}n))"]
-        vectors += [f"g_{label}", f"b_{label}", f"h_{label}", f"k_{label}"]
-    lines += [".control", f"ac lin {points} {start:g} {stop:g}", *prints, f"wrdata {waves} {' '.join(vectors)}",
-              'echo "done = 1"', ".endc"]
-    return "\n".join(lines) + "\n"
-
-
-def run_stage(folder, condition, circuits, includes=(), sweep=SWEEP, name="stage"):
-    """Admittance seen at node p and node n of each circuit, by label, against frequency."""
-    folder = Path(folder)
-    waves = folder / f"{name}_{kitsim.condition(condition).name}.txt"
-    if waves.exists():
-        waves.unlink()
-    kitsim.simulate(folder, name, stage_deck(circuits, waves.name, sweep), ["done"], condition, includes)
-    names = [f"{part}_{label}" for label in circuits for part in "gbhk"]
-    try:
-        data = read_wrdata(waves, names)
-    except WaveformError as error:
-        raise SizingError(f"stage sweep: {error}") from error
-    found = {}
-    for label in circuits:
-        signals = [data.signals[f"{part}_{label}"] for part in "gbhk"]
-        found[label] = (data.time, [complex(g, b) for g, b in zip(signals[0], signals[1])],
-                        [complex(h, k) for h, k in zip(signals[2], signals[3])])
-    return found
