@@ -537,3 +537,104 @@ did not run the mismatch rows, the PM transfer, the offset budget, the
 calibration itself, the drift study, bisected edges with the plan's 5 ns
 settle and 9 ns watch, a start from noise without a kick, or the plan's
 3 kΩ de-Q.
+
+-------------------------------------------
+4 Review of the trap, notch and base bias
+-------------------------------------------
+
+The second part of step 4 took the third variant of "gaitrip: 30 GHz
+Quadrature Injection-Locked Tripler on SG13G2" (Section 3.6) into the
+schematic and changed the plan in the places listed below.
+
+* A trap resonant near 20 GHz sits between each limiter's mirror output and
+  its common emitter: a two-turn TopMetal2 spiral (6 µm wide, 100 µm inside,
+  898 pH series) in parallel with a 6 µm cap_cmim (55 fF).
+* A symmetric 10 GHz notch sits across each tank: a two-turn spiral (6 µm
+  wide, 140 µm inside, 1.34 nH, single-ended self-resonance 35.5 GHz by the
+  model) between two 15.75 µm cap_cmim of 375 fF, with a 10 kΩ rppd from each
+  spiral port to VSS as the DC return of the floating spiral. The study's
+  notch had three turns and a self-resonance of 29.2 GHz.
+* The limiter has three Nx = 1 units per half at 2.1 mA per stage.
+* The limiter's bases sit on VDD through the polyphase filter's bias
+  resistors, and the VBE-tracking bias network (PMOS mirror, diode and rppd
+  drop) is no longer in the tripler. VDD less the limiter's VBE is only about
+  0.25 V at slow_cold, which cannot hold the NMOS tail (0.16 V of saturation
+  voltage) and a PMOS source (0.13 to 0.22 V for PMOS of 320 to 2560 µm at
+  100 µA) in saturation together, so finding D4 could not be met with the
+  network. With the bases on VDD the limiter's emitters sit at VDD − VBE like
+  the cross pair's, which also lifts them at fast and lowers the peak Vce.
+* The oscillator runs 0.65 mA in each cross pair and 0.3 mA in each coupling
+  pair (m = 0.46), against 0.5 and 0.25 mA before, so that the ring starts at
+  every code at slow and the locked swing at slow stays above 300 mV-pk.
+* The tank spiral is one turn of 10 µm at 115 µm inside, and the bank has four
+  bits of 8 fF cap_cmim units on 10.5 µm, five-finger switches.
+
+One reviewer, who had no part in the design and was given only the
+requirements, the plan and the change above, worked cases on an earlier set
+of values (tank spiral 123 µm inside, bank units of 9.5 fF on 12.5 µm
+switches, cross pairs at 0.6 mA). The reviewer drove the sizing code's
+injected-ring bench (``blocks/tripler/sizing/locked.py``) and AC runs from
+scripts that are not kept in the repository, on the working tree that became
+commit 625284a, with at most three ngspice runs at a time. The findings are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Step
+   * - T1
+     - high
+     - With the reviewed values the bank is misplaced. At slow only code 0 locks, tt locks at codes 0 to 3 and five of seven conditions touch code 0, while code 7 free-runs at 27.34 GHz at tt.
+     - Fixed. The tank spiral and the bank unit were chosen again from scans of the injected ring, which gave the values listed above.
+     - Section 7.1 of the sizing datasheet (``make sizing``), whose runs of locked codes are given in Section 1.7.
+     - 4
+   * - T2
+     - high
+     - With every spiral capacitance 30 % high, slow and slow_cold have no locked code at all with the reviewed values, and 30 % low moves the tt run by about 1.5 codes.
+     - See Section 1.7 for the design's result.
+     - Section 7.4 of the sizing datasheet.
+     - 4
+   * - T3
+     - high
+     - The lock test passes a ring that free-runs 5 GHz low. At tt code 14 the output holds 187 mV at 25.00 GHz and 58 mV at 30 GHz, and the phase drift reads 0.078 rad. A slice of two input periods has a null 5 GHz from 30 GHz in its transform, so the 25 GHz ring is not seen. At slow two such codes would make a false run longer than the real one.
+     - Fixed. The lock test also needs the 30 GHz amplitude of every slice to be at least 0.7 of its half peak-to-peak (``gaitrip/measure/lock.py``). The calibration of the locked bench must use the same test.
+     - ``tests/test_lock_measure.py`` (``test_ring_one_input_frequency_off_is_not_locked`` and the share limit cases).
+     - 4
+   * - T4
+     - medium
+     - In 6 mismatch samples at tt at the upper middle code of the reviewed values, the I/Q error was +5.06° and −5.72° in two of them. With only the HBT sections mismatched it was 2.32 and 2.76°, and with MOS, RES or CAP alone at most 0.21°, but the draws differ between those runs.
+     - Open. The 40 samples of the ``iq_error_mc`` row run on the locked bench. Where the row misses, the pair that carries the error (limiter, cross or coupling) is enlarged or its common centroid improved.
+     - Row ``iq_error_mc`` (``tripler:spec:iq_error_mc``).
+     - 4, 7
+
+The cases below held on the reviewed values.
+
+* With the bases on VDD the limiter's base-collector junction was forward
+  biased by at most 0.467 V in any run. The cross pair's reached 0.867 V at
+  fast code 0 and 0.699 V at fast_hot_low, where one Nx = 1 device at 0.6 mA
+  loses 0.16 % and 0.2 % of its collector current.
+* The limiter drain was at least 0.262 V at slow_cold and 0.351 V at slow. The
+  trap drops 2.8 mV at −40 °C and 4.5 mV at 85 °C at 2.1 mA.
+* The trap's peak lies at 20.29 GHz at tt, 19.53 GHz at slow and 21.13 GHz at
+  fast, with 794 to 1144 Ω at 20 GHz. The notch's dip lies at 9.84 GHz at tt,
+  9.41 GHz at slow and 10.35 GHz at fast.
+* One notch capacitor 2 % larger than the other left 103.3 dB of 20 GHz
+  rejection at tt and 94.2 dB at fast. The kit's mismatch sigma of a 15.75 µm
+  cap_cmim is 0.064 %. The 20 GHz rejection over the 6 samples was 43.9 to
+  54.6 dB.
+* The tank's common mode resonates at 20.4 to 26.0 GHz over the codes, with a
+  peak of 176 to 239 Ω that is almost resistive. Locked, the common mode
+  carried at most 9.0 mV at 20 GHz and 12.9 mV at 60 GHz.
+* The peak Vce was at most 1.310 V (fast code 0, unlocked, next to the run)
+  and 1.258 V inside any run. The supply was 5.89 to 6.81 mA.
+
+The reviewer did not run bisected lock edges, supply noise into the limiter
+bases, the 40-sample Monte Carlo, the crossings or the ±30 % capacitance at
+fast and fast_hot_low on a centred design, the PM bench, temperature drift or
+the stress on the bank switches.

@@ -69,7 +69,7 @@ class Design:
     bank_switch_width: float = 10.5
     bank_switch_fingers: int = 5
 
-    # Code that puts the free-running ring nearest 30 GHz at tt
+    # Code where the calibration's search starts, at the middle of the bank
     nominal_code: int = 7
 
     @property

@@ -113,6 +113,13 @@ def supply_statements(study):
     found = {"short": [(listing(nodes), "is" if len(nodes) == 1 else "are",
                         "every condition" if len(where) == len(CONDITIONS) else listing(where))
                        for where, nodes in groups.items()]}
+    drops = {f"{condition}, stage {stage}": study.points[condition].trap_drop(stage)
+             for condition in CONDITIONS for stage in (1, 2)}
+    found["trap_drop_mv"] = f"{drops[greatest(drops)] * 1e3:.1f}"
+    found["trap_drop_at"] = greatest(drops)
+    design = study.design
+    found["trap_dc_mv"] = f"{design.limiter_current * inductor.figures(design.trap.spiral).dc_resistance * 1e3:.1f}"
+    found["limiter_ma"] = f"{design.limiter_current * 1e3:g}"
     supplies = {condition: study.points[condition].supply for condition in CONDITIONS}
     found["supply_worst"] = greatest(supplies)
     found["supply_worst_ma"] = f"{supplies[found['supply_worst']] * 1e3:.2f}"
@@ -164,7 +171,8 @@ def scan_statements(study):
         found.update({"swing_least": least(swing), "swing_least_mv": f"{swing[least(swing)]:.0f}",
                       "reject_least": least(rejection), "reject_least_db": f"{rejection[least(rejection)]:.1f}",
                       "iq_worst": greatest(error), "iq_worst_deg": f"{error[greatest(error)]:.2f}",
-                      "supply_worst": greatest(supply), "supply_worst_ma": f"{supply[greatest(supply)]:.2f}",
+                      "scan_supply_worst": greatest(supply),
+                      "scan_supply_worst_ma": f"{supply[greatest(supply)]:.2f}",
                       "vce_worst": greatest(peaks), "vce_worst_v": f"{peaks[greatest(peaks)]:.3f}",
                       "vce_worst_code": scans[greatest(peaks)].vce_peak().code,
                       "vce_worst_device": scans[greatest(peaks)].vce_peak().vce_device,
@@ -181,7 +189,6 @@ def scan_statements(study):
     found["ends_locked"] = listing(f"code {code} at {condition} with the spiral capacitance scaled by {scale:g}"
                                    for (scale, condition), results in study.ends.items()
                                    for code, item in results.items() if item.locked)
-    found["top"] = top
     found["settle_ns"] = f"{locked.SETTLE * 1e9:g}"
     found["watch_ns"] = f"{locked.WATCH * 1e9:g}"
     found["drift_rad"] = f"{lock_test.DRIFT_LIMIT:g}"
@@ -198,7 +205,11 @@ def facts(study):
     found = settings(study)
     for part in (tank_statements, lock_statements, freerun_statements, supply_statements, network_statements,
                  scan_statements):
-        found.update(part(study))
+        statements = part(study)
+        repeated = sorted(set(found) & set(statements))
+        if repeated:
+            raise SizingError(f"{part.__name__} gives {', '.join(repeated)} again")
+        found.update(statements)
     return found
 
 
