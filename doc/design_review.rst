@@ -33,7 +33,10 @@ Section 1.4 describes. Step 3 added the mirror array and the polyphase filter
 with their benches, which cover the filter's part of R3 as Section 1.5
 describes. The first part of step 4 added the sizing code, the schematic and
 the ``freerun`` bench, and Section 1.6 gives the run or test of it that covers
-each finding it bears on. The review of that part is Section 3. The steps of the order of work ("gaitrip: 30 GHz
+each finding it bears on. The review of that part is Section 3. The second
+part of step 4 added the trap, the notch and the wider limiter with the
+limiter's bases on VDD. Section 1.7 gives its coverage and Section 4 its
+review. The steps of the order of work ("gaitrip: 30 GHz
 Quadrature Injection-Locked Tripler on SG13G2", Section 11) are listed in the
 table below, and every finding names the step that adds its covering test.
 
@@ -390,6 +393,72 @@ The sizing runs found the points in the list below.
 ``doc/limiter.rst`` gives the limiter's own characterisation with its bias
 network, at the point of the plan's study.
 
+1.7 Trap, notch and base bias
+=============================
+
+The second part of step 4 built the design of Section 4 into the schematic
+and added the injected ring, the lock edges, the trap, the notch and the
+tank's common mode to the sizing code (``blocks/tripler/sizing/locked.py``
+and ``networks.py``). The figures below come from ``make sizing`` at the
+commit that ``doc/sizing.rst`` names, and from ``make crossings`` (``signoff
+run signoff/tripler_crossings.toml``) at commit 625284a, which has the same
+schematic. The injected ring of the sizing code is not the locked testbench.
+It has no calibration, settles 4 ns, watches 4 ns and takes the upper middle
+code of the longest run of locked codes, so the rows still wait for the lock
+and locked benches. The list below gives the run or test that now covers
+each finding of Section 3 and the case C1.
+
+* D1 is covered by Section 7.2 of the sizing datasheet. At the middle locked
+  code the ring locks over 6.87 % (passives_low) to 7.99 % (slow), against
+  3.0 % at slow before. The highest low edge is 28.894 GHz (tt), the lowest
+  high edge 30.731 GHz (slow), and LR·Rj is 1.51 to 2.71 against the 0.6 that
+  the two rows need.
+* D2 is covered by Section 7.1. At the middle code the 10 GHz rejection is at
+  least 25.6 dB (fast_hot_low) and the 20 GHz rejection at least 92 dB
+  without mismatch. The rule of the upper middle code is kept.
+* D3 is covered by Section 7.1. No run reaches code 0 or code 15 at any of the
+  seven conditions. The runs go from codes 1 to 6 at slow to 7 to 13 at fast,
+  and at tt the run is 4 to 8 around the nominal code 7. With every spiral
+  capacitance 30 % low, code 15 locks at fast and fast_hot_low, and 30 % high,
+  code 0 locks at slow (Section 7.4). That part of D3 is listed as a miss
+  (``misses:bank_ends``).
+* D4 is covered by the headroom table (Section 8). The tripler has no PMOS,
+  and every NMOS tail is above its saturation voltage. The tightest is the
+  limiter's drain at slow_cold with 68 mV of margin.
+* D5 is covered by Section 7.3, which gives the peak Vce of every code of each
+  run and of the code on each side. The largest is 1.259 V (fast, code 6,
+  unlocked, next to the run), 0.141 V under the row, and inside a run it is at
+  most 1.214 V. The bases on VDD lift the limiter's emitters at fast from
+  0.26 to 0.38 V. The oscillator's current at fast was not lowered, because
+  the mirror gives the same currents at every corner and a smaller cross pair
+  costs the swing and the start-up at slow, so the cross pairs were raised
+  to 0.65 mA instead. The swing at the middle code is 407 mV-pk at slow and
+  562 mV-pk at fast.
+* C1 is covered by the same table. The limiter's tail node follows VDD less
+  VBE and is 0.230 V at slow_cold.
+* R1 is covered by Section 3.1. Through the trap the limiter keeps 0.96 to
+  1.05 of the ideal tail's I3, against 0.32 to 0.67 with the mirror's units
+  alone.
+* The ring starts at every code at the seven conditions, with Q leading I
+  (Section 6, and ``make crossings``). The least free-running swing after
+  4 ns is 81 mV-pk at slow, code 15, where the ring is still growing.
+
+The sizing runs found the points in the list below.
+
+* The tank's common mode resonates at 20.9 to 27.5 GHz, because the notch
+  carries no common-mode current. At the top codes this lies near the
+  limiter's 20 GHz line, where one node sees up to 141 Ω. The peak of 213 Ω at
+  most is nearly resistive, the ring's 60 GHz line sees at most 30 Ω, and
+  the peak Vce of Section 7.3 includes whatever the common mode adds. No row
+  binds it.
+* The spiral model keeps its 30 GHz series resistance at DC, so the operating
+  point drops up to 21.5 mV across a trap, against 3.7 mV from the spiral's DC
+  resistance. The drain margins are therefore on the safe side.
+* At the ends of each run the I/Q error reaches 5 to 12° and the swing falls
+  under 300 mV-pk (for example 171 mV-pk at slow, code 6). One code off the
+  middle still keeps the swing and the 10 GHz rejection over their rows
+  (Section 7.3), and a calibration that lands at an end of the run would not.
+
 ------------------------------------------
 2 Cases from the second review of the plan
 ------------------------------------------
@@ -480,31 +549,31 @@ are listed in the table below.
    * - D1
      - high
      - At the middle locked code the ring locks over 3.0 to 4.0 % at slow (code 4, locked 29.40 to 30.30 GHz) and 4.5 to 5.5 % at tt (code 7, 29.40 to 30.75 GHz), and under 6 % at slow_cold and fast_hot_low. Only fast (code 11, 29.1 to 31.2 GHz) holds 6 %.
-     - Open. Lock range times 10 GHz rejection stays roughly constant, and at slow it is under 0.04 × 9.2 = 0.37 against the 0.6 that both rows need. A lever that raises I3/I1 or lowers the tank impedance at 10 GHz is needed (a differential 10 GHz trap across each tank, or a narrower-pulse injector), shown at slow on the lock and locked benches before layout.
+     - Fixed on the schematic by the trap, the notch and the wider limiter (Section 1.7). Before that, lock range times 10 GHz rejection stayed roughly constant, and at slow it was under 0.04 × 9.2 = 0.37 against the 0.6 that both rows need. A lever that raises I3/I1 or lowers the tank impedance at 10 GHz is needed (a differential 10 GHz trap across each tank, or a narrower-pulse injector), shown at slow on the lock and locked benches before layout.
      - Rows ``lock_range``, ``lock_low_edge`` and ``lock_high_edge`` (``tripler:spec:lock_range`` and the edges).
      - 4
    * - D2
      - high
      - 10 GHz rejection at the calibrated code is 19.5 dB at slow (code 4), 19.2 dB at fast_hot_low (code 11) and 19.8 dB at passives_high (code 7). tt passes by 0.6 dB. At fast the locked run is codes 8 to 15, and code 11 gives 21.0 dB while code 12 gives 19.9 dB.
-     - Open, with D1. The calibration's choice between two middle codes must be fixed, and the one with the better rejection taken.
+     - Fixed on the schematic with D1 (Section 1.7). The calibration takes the upper of two middle codes, which has the lower swing and peak Vce.
      - Row ``reject_10g`` on bench ``locked`` (``tripler:spec:reject_10g``).
      - 4
    * - D3
      - medium
      - At fast the run of codes that lock at 30 GHz goes from 8 up to the end code 15, which still locks (85.4°, 15.6 dB). Slow locks at codes 3 to 5 and fast_hot_low at 8 to 14.
-     - Open. About two codes more at the top (a larger unit or a fifth bit), checked against slow's run at code 0.
+     - Fixed at the nominal values with a larger bank unit (Section 1.7). With the spiral capacitance 30 % off, an end code still locks, which is listed as ``misses:bank_ends``.
      - Printed ``band`` of bench ``locked``. The free-running table of ``make sizing``.
      - 4
    * - D4
      - medium
      - At slow_cold the bias PMOS has 49 mV of headroom, the diode takes 230 µA instead of 300 µA, and the limiter's tail node is 0.202 V with 1.093 mA (9 % short). Elsewhere the headroom is 93 to 129 mV.
-     - Open. VDD less the limiter's VBE less 0.25 V leaves no PMOS headroom at slow_cold. A lower emitter density in the limiter (checked against its Miller loading) and a smaller drop are the levers. The diode's density is now held to the limiter's by ``tests/test_tripler.py``.
+     - Fixed. The limiter's bases sit on VDD and the tripler has no PMOS (Section 4). VDD less the limiter's VBE left no PMOS headroom at slow_cold with any drop that also kept the NMOS tail in saturation.
      - Headroom table of ``make sizing``. Crossing runs of bench ``locked`` (``study:crossings``).
      - 4, 7
    * - D5
      - medium
      - At fast, with injection on and the ring unlocked at codes 0 and 1, the limiter's peak Vce is 1.417 and 1.415 V. At the locked code 11 it is 1.307 V.
-     - Open. The calibration and the power-up reset start at the nominal code, not at code 0, and peak Vce is also watched over the calibration steps.
+     - Open for the locked bench. The calibration and the power-up reset start at the nominal code, not at code 0, and peak Vce is also watched over the calibration steps. On the schematic the codes next to each run stay at or under 1.259 V (Section 1.7).
      - Row ``vce_peak`` on bench ``locked``.
      - 4
    * - D6

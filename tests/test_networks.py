@@ -3,9 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import math
-import os
-import stat
-import sys
 
 import pytest
 
@@ -167,17 +164,6 @@ if os.environ["FAKE_WAVES"] == "garbled":
     open(name, "w").write("5e9 1.0 5e9 oops\\n")
 print("done = 1")
 """
-
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    path = folder / "ngspice"
-    path.write_text(FAKE.format(python=sys.executable))
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    return monkeypatch
 
 
 @pytest.mark.parametrize("waves, message", [("none", "cannot read"), ("garbled", "not a row of numbers")])

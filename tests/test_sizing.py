@@ -3,9 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import math
-import os
-import stat
-import sys
 from pathlib import Path
 
 import pytest
@@ -259,17 +256,6 @@ for code in re.findall(r"alterparam code=(\\d+)", deck):
     print(f"lead_code{{code}}_deg = 90")
     print(f"swing_code{{code}}_mvpk = 400")
 """
-
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    path = folder / "ngspice"
-    path.write_text(FAKE.format(python=sys.executable))
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    return monkeypatch
 
 
 def test_freerun_log_with_a_missing_code_fails(tmp_path, fake_ngspice):

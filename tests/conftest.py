@@ -1,0 +1,21 @@
+# -----------------------------------------------------------------------------
+# conftest.py              Shared fixtures of the test suite
+# -----------------------------------------------------------------------------
+
+import os
+import stat
+import sys
+
+import pytest
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch, request):
+    """The test module's FAKE script first on PATH as ngspice."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    path = folder / "ngspice"
+    path.write_text(request.module.FAKE.format(python=sys.executable))
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return monkeypatch
