@@ -95,12 +95,17 @@ check-spiral: models spiral benches
 doc:
 	$(PYTHON) -m gaitrip.inductor --table doc/spiral_table.rst
 
-# Outside CI: the sizing report, and the tripler's benches at the four crossings
-sizing: models
-	$(PYTHON) -m blocks.tripler.sizing --folder $(BUILD)/work/sizing --report doc/sizing.rst --jobs $(JOBS)
+# Outside CI: the tripler's benches at the four crossings, then the sizing
+# report, which takes the locked figures of the crossings
+CROSSED := $(BUILD)/signoff/tripler-crossings.sim.locked/spec/values.csv
 
 crossings: models tripler benches
-	signoff run signoff/tripler_crossings.toml
+	signoff sim signoff/tripler_crossings.toml freerun
+	signoff sim signoff/tripler_crossings.toml locked --samples 0
+
+sizing: models
+	$(PYTHON) -m blocks.tripler.sizing --folder $(BUILD)/work/sizing --report doc/sizing.rst --jobs $(JOBS) \
+	    $(if $(wildcard $(CROSSED)),--crossings $(CROSSED))
 
 test:
 	$(PYTHON) -m pytest -q tests

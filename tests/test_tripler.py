@@ -88,8 +88,10 @@ def test_tails_carry_the_budget(netlist):
                       "LIMITER1": design.limiter_units, "LIMITER2": design.limiter_units}
     assert design.cross_current == pytest.approx(0.65e-3) and design.limiter_current == pytest.approx(2.1e-3)
 
-    # m, the coupling pair's current over the cross pair's, stays at or under 0.5
-    assert design.coupling_current <= design.cross_current / 2
+    # m, the coupling pair's current over the cross pair's, was raised from 0.46 to 1.23 to hold the I/Q
+    # error over mismatch ("Design review", Section 6)
+    assert design.coupling_current == pytest.approx(0.8e-3)
+    assert design.coupling_current / design.cross_current == pytest.approx(16 / 13)
 
 
 # -----------------------------------------------------------------------------

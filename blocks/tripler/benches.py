@@ -5,16 +5,42 @@
 import argparse
 from pathlib import Path
 
+from gaitrip import templates
+
 from . import render
 from .design import DESIGN, LOAD_FARAD, LOAD_OHM, UNIT_CURRENT
 
 OUTPUTS = ("loip", "loin", "loqp", "loqn")
+
+# Collector and emitter nets of every HBT of the ring, by stage
+STAGES = {1: ("loip", "loin"), 2: ("loqp", "loqn")}
 
 # Free-running ring: 4 ns per band code, the last ns measured
 FREERUN = {"cell": "tripler", "nominal": DESIGN.nominal_code, "bits": DESIGN.bank_bits,
            "codes": list(DESIGN.bank.codes), "reference_a": UNIT_CURRENT,
            "outputs": list(OUTPUTS), "load_r": LOAD_OHM, "load_c": LOAD_FARAD,
            "kick_a": "200u", "kick_at": "150p", "step": "0.5p", "start": "3n", "stop": "4n", "periods": 20}
+
+# Locked ring: the calibration's steps of 2 ns settle and 1 ns watch, a lock
+# test of 0.3 rad over ten input periods, then 5 ns settle and a 9 ns watch
+CALIBRATION = {"settle": 2e-9, "watch": 1e-9, "limit": 0.3, "crossings": 10, "periods": 27,
+               "expected": 7, "jump": 3, "steps": 14}
+LOCKED = {"cell": "tripler", "fin": 1e10, "vinj": 0.4, "reference_a": UNIT_CURRENT, "bits": DESIGN.bank_bits,
+          "nominal": DESIGN.nominal_code, "top": DESIGN.top_code, "outputs": list(OUTPUTS), "load_r": LOAD_OHM,
+          "load_c": LOAD_FARAD, "kick_a": "200u", "kick_at": "150p", "step": "0.5p", "final_settle": 5e-9,
+          "final_watch": 9e-9, "margin": 20e-12, "record": "calibration.txt", "waves": "locked.txt",
+          **CALIBRATION}
+
+
+def devices():
+    """(label, collector, emitter) of every npn13G2 of the ring, nets as the schematic names them."""
+    found = []
+    for stage, (positive, negative) in STAGES.items():
+        for pair, emitter in (("cross", f"cross{stage}"), ("coupling", f"coupling{stage}"),
+                              ("limiter", f"le{stage}")):
+            for collector in (positive, negative):
+                found.append((f"{pair}{stage} {collector}", collector, f"xdut.{emitter}"))
+    return found
 
 
 def freerun(codes=None):
@@ -25,10 +51,24 @@ def freerun(codes=None):
     return render("freerun.sp.j2", **values)
 
 
+def locked(**changes):
+    """The locked deck: calibration, then the watch written out for gaitrip.measure.locked."""
+    values = {**LOCKED, **changes}
+    emitters = sorted({emitter for _, _, emitter in devices()})
+    columns = [("vi", "v(loip) - v(loin)"), ("vq", "v(loqp) - v(loqn)"), ("vin", "v(inp) - v(inn)"),
+               ("supply", "-i(vdd)")]
+    columns += [("vce_" + label.replace(" ", "_"), f"v({collector}) - v({emitter})")
+                for label, collector, emitter in devices()]
+    longest = values["steps"] * (values["settle"] + values["watch"]) + values["final_settle"] + values["final_watch"]
+    return templates.render("benches/locked.sp.j2", columns=columns, longest=f"{longest + 1e-9:.6g}",
+                            saved=[*values["outputs"], "inp", "inn", "vdd#branch", *emitters], **values)
+
+
 def render_all(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "freerun.sp").write_text(freerun())
+    (folder / "locked.sp").write_text(locked())
 
 
 def main(argv=None):

@@ -50,7 +50,7 @@ class Design:
 
     # Mirror units of 50 uA on each tail
     cross_units: int = 13
-    coupling_units: int = 6
+    coupling_units: int = 16
     limiter_units: int = 42
 
     # Pairs: emitters (Nx) and units per half

@@ -89,6 +89,37 @@ def read_wrdata(path, names):
     return Waveforms(time, signals)
 
 
+def read_table(path):
+    """ngspice's wrdata with wr_vecnames and wr_singlescale: a line of names, the first the scale, then rows."""
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise WaveformError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from error
+    if not lines:
+        raise WaveformError(f"{path} is empty")
+    names = lines[0].split()
+    if len(names) < 2 or names[0] != "time" or len(set(names)) != len(names):
+        raise WaveformError(f"{path}:1: not a line of distinct names that starts with time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError as error:
+            raise WaveformError(f"{path}:{number}: not a row of numbers") from error
+        if len(values) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(values)} columns, expected {len(names)}")
+        if not all(math.isfinite(value) for value in values):
+            raise WaveformError(f"{path}:{number}: a value is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise WaveformError(f"{path} holds fewer than two samples")
+    time = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise WaveformError(f"{path}: time does not rise from sample to sample")
+    return Waveforms(time, {name: [row[index] for row in rows] for index, name in enumerate(names) if index})
+
+
 # -----------------------------------------------------------------------------
 # Fourier coefficient over whole periods
 # -----------------------------------------------------------------------------

@@ -51,3 +51,38 @@ def peak(waveforms, name, start, stop):
     if len(values) < 2:
         raise WaveformError(f"{name} has fewer than two samples from {start:g} to {stop:g} s")
     return (max(values) - min(values)) / 2
+
+
+def covered(waveforms, start, stop):
+    """The indices of the samples from start to stop, which the data must cover."""
+    step = max(later - earlier for earlier, later in zip(waveforms.time, waveforms.time[1:]))
+    if stop <= start or waveforms.time[0] > start + step / 2 or waveforms.time[-1] < stop - step / 2:
+        raise WaveformError(f"the waveform runs from {waveforms.time[0]:g} to {waveforms.time[-1]:g} s, "
+                            f"short of the window {start:g} to {stop:g} s")
+    inside = [index for index, moment in enumerate(waveforms.time) if start <= moment <= stop]
+    if len(inside) < 2:
+        raise WaveformError(f"fewer than two samples from {start:g} to {stop:g} s")
+    return inside
+
+
+def greatest(waveforms, names, start, stop):
+    """(value, name) of the largest sample of any of the signals over the window."""
+    if not names:
+        raise WaveformError("no signal to take the greatest of")
+    inside = covered(waveforms, start, stop)
+    found = []
+    for name in names:
+        if name not in waveforms.signals:
+            raise WaveformError(f"no waveform {name}")
+        found.append((max(waveforms.signals[name][index] for index in inside), name))
+    return max(found)
+
+
+def mean(waveforms, name, start, stop):
+    """Time average over the window, trapezoidal, so that an uneven step weighs nothing."""
+    if name not in waveforms.signals:
+        raise WaveformError(f"no waveform {name}")
+    inside = covered(waveforms, start, stop)
+    time, values = waveforms.time, waveforms.signals[name]
+    area = sum(0.5 * (time[b] - time[a]) * (values[a] + values[b]) for a, b in zip(inside, inside[1:]))
+    return area / (time[inside[-1]] - time[inside[0]])

@@ -11,7 +11,7 @@ from gaitrip.measure import lock, spectrum
 from gaitrip.measure.quadrature import WaveformError, read_wrdata
 
 from .. import render
-from ..benches import OUTPUTS
+from ..benches import OUTPUTS, devices
 from ..design import DESIGN, LOAD_FARAD, LOAD_OHM, UNIT_CURRENT
 from . import SizingError
 
@@ -24,21 +24,6 @@ MARGIN          = 20e-12        # written before the watch, so that interpolatio
 SLICE_PERIODS   = 2             # input periods in each slice of the lock test
 RESOLUTION      = 0.001         # of the carrier, edge search
 REACH           = 0.08          # of the carrier, from the centre to the far bracket of an edge
-
-# Collector and emitter nets of every HBT of the ring, by device
-STAGES = {1: ("loip", "loin"), 2: ("loqp", "loqn")}
-
-
-def devices():
-    """(label, collector, emitter) of every npn13G2 of the ring."""
-    found = []
-    for stage, (positive, negative) in STAGES.items():
-        for pair, emitter in (("cross", f"cross{stage}"), ("coupling", f"coupling{stage}"),
-                              ("limiter", f"le{stage}")):
-            for collector in (positive, negative):
-                found.append((f"{pair}{stage} {collector}", collector, f"xdut.{emitter}"))
-    return found
-
 
 def emitter_nodes():
     return sorted({emitter for _, _, emitter in devices()})
@@ -53,10 +38,10 @@ def probes():
     return [*OUTPUTS, *emitter_nodes(), "xdut.limiter1", "xdut.limiter2"]
 
 
-def deck(code, frequency, waves, design=DESIGN, drive=DRIVE):
+def deck(code, frequency, waves, design=DESIGN, drive=DRIVE, reference=UNIT_CURRENT):
     design.bank.check_code(code)
     nodes = probes()
-    body = render("lockscan.sp.j2", frequency=f"{frequency:.9g}", drive=f"{drive:g}", reference_a=UNIT_CURRENT,
+    body = render("lockscan.sp.j2", frequency=f"{frequency:.9g}", drive=f"{drive:g}", reference_a=f"{reference:g}",
                   bits=design.bank_bits, high=[bit for bit in range(design.bank_bits) if code >> bit & 1], cell="tripler", outputs=list(OUTPUTS), load_r=LOAD_OHM,
                   load_c=LOAD_FARAD, kick_a="200u", kick_at="150p", step=f"{STEP:g}", start=f"{SETTLE - MARGIN:g}",
                   stop=f"{SETTLE + WATCH:g}", waves=waves, saved=["inp", "inn", "vdd#branch", *nodes],
@@ -119,14 +104,14 @@ def measure(path, condition, code, frequency, start=SETTLE, stop=SETTLE + WATCH)
                     peaks[device], device, drains, min(item.share for item in found))
 
 
-def run(folder, condition, code, frequency, includes, design=DESIGN):
+def run(folder, condition, code, frequency, includes, design=DESIGN, reference=UNIT_CURRENT):
     folder = Path(folder)
     name = kitsim.condition(condition).name
     waves = folder / f"lockscan_{name}.txt"
     if waves.exists():
         waves.unlink()
-    kitsim.simulate(folder, "lockscan", deck(code, frequency, waves.name, design), ["done"], condition, includes,
-                    timeout_s=3600)
+    kitsim.simulate(folder, "lockscan", deck(code, frequency, waves.name, design, reference=reference), ["done"],
+                    condition, includes, timeout_s=3600)
     return measure(waves, condition, code, frequency)
 
 

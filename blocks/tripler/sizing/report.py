@@ -3,17 +3,20 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import csv
 import math
 import pickle
 import sys
+import tomllib
 from pathlib import Path
 
 from gaitrip import inductor, kitsim
 from gaitrip.measure import lock as lock_test
+from gaitrip.templates import simple_table
 
 from .. import limiter, render
 from ..design import CARRIER, LOAD_FARAD, LOAD_OHM, UNIT_CURRENT
-from . import CONDITIONS, SIGNED_OFF, SizingError, locked, networks
+from . import CONDITIONS, SIGNED_OFF, SizingError, faults, locked, networks, resonance
 from .figures import (CURRENT_LIMIT, HARMONIC, LOAD_TOLERANCE, LOCK_K, LOCK_ROW, greatest, least, load_check, lock,
                       node_capacitance, phase_noise_penalty)
 from .freerun import LEAD_TOLERANCE
@@ -201,16 +204,97 @@ def scan_statements(study):
     return found
 
 
+def resonance_statements(study):
+    nominal = study.resonances[1.0]
+    scaled = {scale: found.notch.frequency for scale, found in study.resonances.items()}
+    below = [scale for scale, frequency in sorted(scaled.items()) if frequency <= resonance.NOTCH_LIMIT]
+    return {"notch_self_ghz": f"{nominal.notch.frequency / 1e9:.2f}",
+            "notch_margin_pct": f"{100 * nominal.notch_margin:+.1f}",
+            "notch_limit_ghz": f"{resonance.NOTCH_LIMIT / 1e9:g}",
+            "notch_below": listing(f"{scale:g}" for scale in below),
+            "notch_below_ghz": listing(f"{scaled[scale] / 1e9:.2f}" for scale in below)}
+
+
+def fault_statements(study):
+    expected = study.faults.values()
+    return {"faults_caught": listing(f"{item.fault} at {item.condition}" for item in expected if item.caught()),
+            "faults_missed": listing(f"{item.fault} at {item.condition}" for item in expected if not item.caught()),
+            "fault_long": f"{faults.LONG:g}", "fault_corners": listing(faults.CORNERS)}
+
+
 def facts(study):
     found = settings(study)
     for part in (tank_statements, lock_statements, freerun_statements, supply_statements, network_statements,
-                 scan_statements):
+                 scan_statements, fault_statements, resonance_statements):
         statements = part(study)
         repeated = sorted(set(found) & set(statements))
         if repeated:
             raise SizingError(f"{part.__name__} gives {', '.join(repeated)} again")
         found.update(statements)
     return found
+
+
+# -----------------------------------------------------------------------------
+# Locked testbench at the crossings, from signoff's values
+# -----------------------------------------------------------------------------
+
+LIMITS          = Path(__file__).resolve().parents[3] / "signoff" / "tripler.limits.toml"
+CROSSING_ROWS   = ("band", "in_lock", "swing", "iq_error", "reject_10g", "reject_20g", "core_current", "vce_peak")
+
+
+def crossing_values(path):
+    """{condition: {row: value}} of the plain runs (no mismatch sample) of a signoff values.csv."""
+    found = {}
+    try:
+        with open(path, newline="") as file:
+            for number, line in enumerate(csv.DictReader(file), start=2):
+                if None in line.values() or None in line:
+                    raise ValueError(f"line {number} does not hold the header's fields")
+                if line["row"] not in CROSSING_ROWS or " sample " in line["where"] + " ":
+                    continue
+                condition, value = line["where"].split()[0], float(line["value"])
+                if not math.isfinite(value):
+                    raise ValueError(f"line {number}: {line['row']} is {line['value']}")
+                found.setdefault(condition, {})[line["row"]] = value
+    except (OSError, KeyError, ValueError, IndexError, csv.Error) as error:
+        raise SizingError(f"cannot read the crossing values {path}: {error}") from error
+    if not found:
+        raise SizingError(f"{path} holds no value of the locked rows")
+    return found
+
+
+def crossing_misses(values):
+    """Every (condition, row, value, limit text) outside its row's limit, by the locked specification."""
+    specification = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    misses = []
+    for condition, rows in values.items():
+        for name in CROSSING_ROWS:
+            row = specification[name]
+            if row.get("stretch"):
+                continue
+            if name not in rows:
+                misses.append((condition, name, math.nan, "no value"))
+            elif "min" in row and rows[name] < row["min"]:
+                misses.append((condition, name, rows[name], f"at least {row['min']:g}"))
+            elif "max" in row and rows[name] > row["max"]:
+                misses.append((condition, name, rows[name], f"at most {row['max']:g}"))
+    return misses
+
+
+def crossing_statements(path):
+    if path is None:
+        return {"crossings": "", "crossing_misses": ""}
+    values = crossing_values(path)
+    order = [condition for condition in CONDITIONS if condition in values]
+    head = ("Condition", "Band", "In lock", "Swing (mV)", "I/Q error (°)", "10 GHz rej. (dB)", "20 GHz rej. (dB)",
+            "Core (mA)", "Peak Vce (V)")
+    formats = ("{:.0f}", "{:.0f}", "{:.0f}", "{:.2f}", "{:.1f}", "{:.0f}", "{:.2f}", "{:.3f}")
+    rows = [(condition, *(fmt.format(values[condition][name]) if name in values[condition] else "" for name, fmt in
+                          zip(CROSSING_ROWS, formats))) for condition in order]
+    misses = crossing_misses({condition: values[condition] for condition in order})
+    return {"crossings": simple_table(head, rows),
+            "crossing_misses": listing(f"{name} at {condition} ({value:g} against {limit})"
+                                       for condition, name, value, limit in misses) or "none"}
 
 
 # -----------------------------------------------------------------------------
@@ -229,7 +313,8 @@ SECTIONS = (("spiral", "Spiral at 30 GHz"), ("budget", "Node capacitance at 30 G
             ("freerun", "Free-running frequency (GHz) against band code"),
             ("freerun_summary", "Code nearest 30 GHz"), ("scan", "Injected ring at the middle locked code"),
             ("near", "Injected ring near each locked run"), ("edges", "Lock edges at the middle code"),
-            ("ends", "End codes with the spiral capacitance scaled"), ("saturation", "Mirror saturation voltage"),
+            ("ends", "End codes with the spiral capacitance scaled"), ("faults", "Expected figures of the faults"),
+            ("resonance", "Spiral self-resonance as the circuit drives it"), ("saturation", "Mirror saturation voltage"),
             ("headroom", "Tail nodes (V) and their margin over saturation"), ("tightest", "Tightest tail node"),
             ("current", "Supply current by branch"), ("port", "Mixer LO-port load at 30 GHz"),
             ("offset", "Limiter offset budget for 20 dB at 20 GHz"), ("mismatch", "Limiter mismatch"))
@@ -240,6 +325,7 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=Path("build/work/sizing"))
     parser.add_argument("--report", type=Path, help="write the datasheet here")
     parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice processes")
+    parser.add_argument("--crossings", type=Path, help="signoff's values.csv of the locked testbench at the crossings")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -254,6 +340,7 @@ def main(argv=None):
             pickle.dump(study, file)
         found = tables(study)
         statements = facts(study)
+        statements.update(crossing_statements(arguments.crossings))
     except (SizingError, kitsim.KitError, limiter.LimiterError, RuntimeError, ValueError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
@@ -266,6 +353,8 @@ def main(argv=None):
 
     if arguments.report:
         command = f"{COMMAND} --folder {arguments.folder} --report {arguments.report} --jobs {arguments.jobs}"
+        if arguments.crossings:
+            command += f" --crossings {arguments.crossings}"
         text = render("sizing.rst.j2", commit=commit, command=command, jobs=arguments.jobs,
                       design=design_table(study.design), tables=found, **statements)
         arguments.report.parent.mkdir(parents=True, exist_ok=True)

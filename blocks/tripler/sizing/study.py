@@ -14,7 +14,7 @@ from gaitrip.characterise import switch
 
 from .. import benches, limiter, mixer_port, netlist
 from ..design import DESIGN, Design
-from . import CONDITIONS, SIGNED_OFF, freerun, headroom, locked, networks, tank
+from . import CONDITIONS, SIGNED_OFF, faults, freerun, headroom, locked, networks, resonance, tank
 
 OFFSETS           = (0.0, 5e-3, -10e-3, 10e-3, 15e-3, -20e-3, 20e-3, 25e-3, 30e-3, 35e-3, 40e-3, 50e-3)
 OFFSET_CONDITIONS = ("tt", "slow")
@@ -60,6 +60,8 @@ class Study:
     scans: dict = field(default_factory=dict)
     edges: dict = field(default_factory=dict)
     ends: dict = field(default_factory=dict)
+    faults: dict = field(default_factory=dict)
+    resonances: dict = field(default_factory=dict)
     seconds: float = math.nan
 
 
@@ -150,6 +152,9 @@ def submit_scans(pool, folder, includes, design):
         for code in design.bank.codes:
             pool.submit(("scan", condition, code), locked.run, folder / "lockscan" / condition / f"code{code}",
                         condition, code, locked.FREQUENCY, includes, design)
+    for scale in (1.0, *CAPACITANCE_SCALES):
+        pool.submit(("resonance", scale), resonance.self_resonances, folder / "resonance" / f"c{scale:g}", "tt",
+                    includes if scale == 1.0 else scaled_includes(folder, includes, scale), design)
     for scale in CAPACITANCE_SCALES:
         scaled = scaled_includes(folder, includes, scale)
         for condition in CONDITIONS:
@@ -195,6 +200,8 @@ def collect(pool, found):
         found.points[condition] = pool.result(("operating", condition))
     for condition in SIGNED_OFF:
         found.switches[condition] = pool.result(("switch", condition))
+    for scale in (1.0, *CAPACITANCE_SCALES):
+        found.resonances[scale] = pool.result(("resonance", scale))
     for condition in OFFSET_CONDITIONS:
         found.sweeps[condition] = [(offset, pool.result(("offset", condition, offset))) for offset in OFFSETS]
         found.samples[condition] = [pool.result(("sample", condition, seed)) for seed in range(1, SAMPLES + 1)]
@@ -219,7 +226,10 @@ def run_study(folder, jobs, design=DESIGN):
         submit_conditions(pool, folder, ppf, includes, design)
         found.freeruns = collect_freeruns(pool, folder, includes, codes)
         collect_scans(pool, folder, includes, found)
+        bands = {condition: found.scans[condition].middle() for condition in faults.CORNERS}
+        faults.submit(pool, folder, includes, bands, design)
         collect(pool, found)
+        found.faults = faults.collect(pool, bands, design)
     except BaseException:
         pool.close(failed=True)
         raise

@@ -10,7 +10,7 @@ from gaitrip.templates import simple_table as table
 
 from .. import limiter
 from ..design import LOAD_FARAD, LOAD_OHM, UNIT_CURRENT, rppd_value
-from . import CONDITIONS, SIGNED_OFF, locked, networks
+from . import CONDITIONS, SIGNED_OFF, faults, locked, networks, resonance
 from .figures import (CURRENT_LIMIT, LOCK_ROW, bank_model, budget, conductances, femto, lock, node_capacitance,
                       offset_budget, offset_points, rejection_product)
 from .headroom import headrooms, tightest
@@ -298,6 +298,8 @@ def tables(study):
     found.update(scan_tables(study))
     found["trapped"] = trapped_table(study)
     found["ends"] = ends_table(study)
+    found["faults"] = faults_table(study)
+    found["resonance"] = resonance_table(study)
     return found
 
 
@@ -393,3 +395,27 @@ def ends_table(study):
                                                                                   CONDITIONS.index(item[0][1]))):
         rows.append((f"{scale:g}", condition, yes(found[0].locked), yes(found[top].locked)))
     return table(("Spiral C scale", "Condition", "Code 0 locks", f"Code {top} locks"), rows)
+
+
+def faults_table(study):
+    rows = []
+    for (fault, condition), expected in study.faults.items():
+        item = expected.at_band()
+        spread = expected.spread()
+        _, _, side, limit = faults.FAULTS[fault]
+        rows.append((fault, expected.row, condition, expected.band,
+                     f"{expected.expected:.1f}" if item.locked else "unlocked",
+                     f"{spread[0]:.1f} to {spread[1]:.1f}" if spread else "none locked",
+                     f"{'at least' if side == 'min' else 'at most'} {limit:g}", yes(expected.caught())))
+    return table(("Fault", "Row", "Corner", "Band", "Expected at band", "Band ± 1, locked", "Row limit",
+                  "Caught"), rows)
+
+
+def resonance_table(study):
+    scales = sorted(study.resonances)
+    rows = []
+    for index, label in enumerate(resonance.SPIRALS):
+        first = study.resonances[scales[0]].spirals[index]
+        rows.append((first.name, first.drive,
+                     *(f"{study.resonances[scale].spirals[index].frequency / 1e9:.2f}" for scale in scales)))
+    return table(("Spiral", "Driven", *(f"f_self at C × {scale:g} (GHz)" for scale in scales)), rows)

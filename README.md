@@ -43,7 +43,7 @@ The filter's ports are given in the table below. Its sections are 250 Ω and 63.
 | BIAS | DC level of the outputs, fed from outside (Metal5) |
 | VSS | guard ring, substrate and resistor bulk (Metal1) |
 
-The tripler exists as a schematic only, rendered by `blocks/tripler/netlist.py` from the design values in `blocks/tripler/design.py` and built from the primitives' own subcircuits. Each of its two stages has a spiral per side to VDD, a four-bit band bank on each tank node, a symmetric 10 GHz notch across the tank (`gaitrip/primitives/notch.py`), a cross-coupled pair, a coupling pair driven through R1 and R2 by the other stage, and a limiter on one pair of filter phases whose tail runs through a 20 GHz trap (`gaitrip/primitives/tail_trap.py`). The polyphase filter, whose bias pin holds the limiters' bases on VDD, and the tail mirror (a 123-unit `mirror_array`) are shared. Its ports follow the table below.
+The tripler exists as a schematic only, rendered by `blocks/tripler/netlist.py` from the design values in `blocks/tripler/design.py` and built from the primitives' own subcircuits. Each of its two stages has a spiral per side to VDD, a four-bit band bank on each tank node, a symmetric 10 GHz notch across the tank (`gaitrip/primitives/notch.py`), a cross-coupled pair, a coupling pair driven through R1 and R2 by the other stage, and a limiter on one pair of filter phases whose tail runs through a 20 GHz trap (`gaitrip/primitives/tail_trap.py`). The polyphase filter, whose bias pin holds the limiters' bases on VDD, and the tail mirror (a 143-unit `mirror_array`) are shared. Its ports follow the table below.
 
 | Port | Description |
 |---|---|
@@ -53,6 +53,8 @@ The tripler exists as a schematic only, rendered by `blocks/tripler/netlist.py` 
 | B3 to B0 | band code, CMOS levels, set by the calibration |
 | LOIP, LOIN | I output, stage 1 tank |
 | LOQP, LOQN | Q output, stage 2 tank, leading I by 90° |
+
+The tripler's benches are `freerun` (every band code, no injection) and `locked`. The locked bench (`templates/benches/locked.sp.j2`) emulates the power-up calibration in the same transient: each step applies a band code, settles 2 ns and tests the lock over 1 ns, the search moves by the sign of the drift and ends on the middle code of the run of locked codes (the upper middle code for an even run), and the ring is then measured over a 9 ns watch after 5 ns of settling. Its post script, `gaitrip/measure/locked.py`, applies the lock test of the watch and prints only `in_lock = 0` where it fails.
 
 The band bank (`gaitrip/primitives/band_bank.py`), the trap and the notch are schematics too. In the bank bit k holds 2^k cap_cmim units on one bottom plate, switched to VSS by sg13_lv_nmos units written with the kit device's own multiplier. The sizing figures are in `doc/sizing.rst`, which `make sizing` writes with the sizing study of `blocks/tripler/sizing/`.
 
@@ -67,7 +69,7 @@ Two commands do all of the set-up on a machine that has the tools of Section 3:
     make          # builds every layout, netlist and bench deck from source, then runs signoff on each configuration
     make test     # runs the project's own tests
 
-`make sizing` runs the sizing code of the tripler on the kit's models and rewrites `doc/sizing.rst` (several minutes; `JOBS=N` sets the parallel ngspice runs). `make crossings` runs the tripler's benches at the four crossings of the operating conditions through `signoff/tripler_crossings.toml`. Neither runs in CI. `make check-guard` runs the project's guard-ring check on the built pair, `make check-coil` checks that every coil of the spirals is one path from LA to LB (the kit's LVS deck does not see an underpass without its vias), and `make check-spiral` runs the spiral bench on the project's extraction of the spiral at every corner (it stands in for a row that signoff cannot run, see Section 4). `make doc` writes the spiral's table of figures, `doc/spiral_table.rst`, from the model. Everything that is built goes under `build/`, with one run folder for each cell in `build/work/`. Nothing of the kit is copied into the repository. The npn13G2, sg13_lv_nmos, rppd and cap_cmim devices are written from the kit's KLayout PCells into `build/` and read into Magic with `gds readonly true`. The spiral's coil is drawn by the project's KLayout Python, because it needs the IND pin and text layers, and is read into Magic the same way. The kit has no inductor model, so `make models` renders the project's `inductor2` subcircuit into `build/models/`.
+`make sizing` runs the sizing code of the tripler on the kit's models and rewrites `doc/sizing.rst` (several minutes; `JOBS=N` sets the parallel ngspice runs). `make crossings` runs the tripler's freerun and locked benches, without mismatch, at every operating condition through `signoff/tripler_crossings.toml`, and `make sizing` then puts the locked figures into its report. Neither runs in CI. `make check-guard` runs the project's guard-ring check on the built pair, `make check-coil` checks that every coil of the spirals is one path from LA to LB (the kit's LVS deck does not see an underpass without its vias), and `make check-spiral` runs the spiral bench on the project's extraction of the spiral at every corner (it stands in for a row that signoff cannot run, see Section 4). `make doc` writes the spiral's table of figures, `doc/spiral_table.rst`, from the model. Everything that is built goes under `build/`, with one run folder for each cell in `build/work/`. Nothing of the kit is copied into the repository. The npn13G2, sg13_lv_nmos, rppd and cap_cmim devices are written from the kit's KLayout PCells into `build/` and read into Magic with `gds readonly true`. The spiral's coil is drawn by the project's KLayout Python, because it needs the IND pin and text layers, and is read into Magic the same way. The kit has no inductor model, so `make models` renders the project's `inductor2` subcircuit into `build/models/`.
 
 ## 3 Tools
 
