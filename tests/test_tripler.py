@@ -86,12 +86,12 @@ def test_tails_carry_the_budget(netlist):
     assert counts == {"CROSS1": design.cross_units, "CROSS2": design.cross_units,
                       "COUPLING1": design.coupling_units, "COUPLING2": design.coupling_units,
                       "LIMITER1": design.limiter_units, "LIMITER2": design.limiter_units}
-    assert design.cross_current == pytest.approx(0.65e-3) and design.limiter_current == pytest.approx(2.1e-3)
+    assert design.cross_current == pytest.approx(0.65e-3) and design.limiter_current == pytest.approx(2.7e-3)
 
-    # m, the coupling pair's current over the cross pair's, was raised from 0.46 to 1.23 to hold the I/Q
-    # error over mismatch ("Design review", Section 6)
-    assert design.coupling_current == pytest.approx(0.8e-3)
-    assert design.coupling_current / design.cross_current == pytest.approx(16 / 13)
+    # m, the coupling pair's current over the cross pair's, is 0.92 for the I/Q error over mismatch, and the
+    # limiter's 2.7 mA keeps the lock range ("Design review", Section 6)
+    assert design.coupling_current == pytest.approx(0.6e-3)
+    assert design.coupling_current / design.cross_current == pytest.approx(12 / 13)
 
 
 # -----------------------------------------------------------------------------
@@ -209,3 +209,25 @@ def test_no_pmos_and_no_bias_diode_in_the_tripler(netlist):
 def test_bank_cell_default_is_the_tripler_bank():
     # The cell signed off alone must be the one the tripler uses
     assert DESIGN.bank == BandBank()
+
+
+# -----------------------------------------------------------------------------
+# Locked bench deck
+# -----------------------------------------------------------------------------
+
+def test_locked_deck_probes_every_hbt_and_bounds_its_run():
+    deck = benches.locked()
+    written = re.search(r"(?m)^\s*wrdata locked\.txt (.+)$", deck)[1].split()
+
+    assert written[:4] == ["vi", "vq", "vin", "supply"]
+    assert len([name for name in written if name.startswith("vce_")]) == len(benches.devices()) == 12
+    for _, collector, emitter in benches.devices():
+        assert f"v({collector}) - v({emitter})" in deck
+
+    # 14 steps of 3 ns, then 5 ns and 9 ns, with 1 ns to spare
+    assert re.search(r"(?m)^\s*tran 0\.5p 5\.7e-08 0 0\.5p$", deck)
+    assert "if cal_steps ge 14" in deck
+    assert re.search(r"(?m)^Vinp\s+inp\s+0\s+sin\(0 \{vinj / 2\} \{fin\} 0\)$", deck)
+    for bit in range(DESIGN.bank_bits):
+        assert re.search(rf"(?m)^Vb{bit}\s+b{bit}\s+0\s+0$", deck)
+        assert f"alter vb{bit} dc = $&cal_volts" in deck

@@ -50,8 +50,8 @@ class Design:
 
     # Mirror units of 50 uA on each tail
     cross_units: int = 13
-    coupling_units: int = 16
-    limiter_units: int = 42
+    coupling_units: int = 12
+    limiter_units: int = 54
 
     # Pairs: emitters (Nx) and units per half
     cross_emitters: int = 1

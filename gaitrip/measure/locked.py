@@ -2,12 +2,8 @@
 # locked.py                Figures of a calibrated, injection-locked output
 # -----------------------------------------------------------------------------
 #
-# The post script of a locked bench. It reads the calibration record and the
-# waveforms of the watch that the deck wrote, tests the lock over the watch,
-# and prints band, in_lock, swing_mvpk, iq_error_deg, reject_10g_db,
-# reject_20g_db, core_ma and vce_peak_v. Where the calibration found no band or
-# the lock test fails, it prints in_lock = 0 and nothing else. A missing, empty,
-# garbled or short file prints nothing and exits with 1.
+# Where the calibration found no band or the watch fails the lock test, only
+# in_lock = 0 is printed, so that no other row can pass on an unlocked ring.
 
 import argparse
 import math

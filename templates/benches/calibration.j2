@@ -1,17 +1,11 @@
-{#
-  calibration.j2           Band search of the power-up calibration, in ngspice's control language
+{# -----------------------------------------------------------------------------
+   calibration.j2           Band search and step lock test, ngspice control
+   -----------------------------------------------------------------------------
 
-  search(probe, ...) writes a .control fragment. probe is the text that applies
-  the code in cal_code, runs one step and sets cal_locked (1 or 0) and cal_dir
-  (+1 where the window lies at higher codes, -1 at lower, 0 unknown). The search
-  starts at the nominal code, steps toward the window by the sign of the drift,
-  then finds each end of the run of locked codes: it probes near the end that
-  a run of the expected length would have, walks on by one code while a code
-  locks, and halves the gap once one does not. The band is the middle code of
-  the run, the upper of the two middle codes where the run has an even length.
-  It never reads a spectral figure. After it, cal_band holds the band, or -1
-  where no code locks or the steps ran out, and cal_steps the steps taken.
-#}
+   The probe given to search() must set cal_locked (1 or 0) and cal_dir for the
+   code in cal_code: +1 where the window lies at higher codes, -1 at lower, 0
+   where it cannot tell. An even run ends on its upper middle code, which a lock
+   detector can find without any spectral figure. #}
 {% macro lock_test(limit, crossings, periods, record) %}
 * The output's phase against three times the input's, at the output's first
 * rising crossing after each rising crossing of the input, which lie at whole

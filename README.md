@@ -43,7 +43,7 @@ The filter's ports are given in the table below. Its sections are 250 Ω and 63.
 | BIAS | DC level of the outputs, fed from outside (Metal5) |
 | VSS | guard ring, substrate and resistor bulk (Metal1) |
 
-The tripler exists as a schematic only, rendered by `blocks/tripler/netlist.py` from the design values in `blocks/tripler/design.py` and built from the primitives' own subcircuits. Each of its two stages has a spiral per side to VDD, a four-bit band bank on each tank node, a symmetric 10 GHz notch across the tank (`gaitrip/primitives/notch.py`), a cross-coupled pair, a coupling pair driven through R1 and R2 by the other stage, and a limiter on one pair of filter phases whose tail runs through a 20 GHz trap (`gaitrip/primitives/tail_trap.py`). The polyphase filter, whose bias pin holds the limiters' bases on VDD, and the tail mirror (a 143-unit `mirror_array`) are shared. Its ports follow the table below.
+The tripler exists as a schematic only, rendered by `blocks/tripler/netlist.py` from the design values in `blocks/tripler/design.py` and built from the primitives' own subcircuits. Each of its two stages has a spiral per side to VDD, a four-bit band bank on each tank node, a symmetric 10 GHz notch across the tank (`gaitrip/primitives/notch.py`), a cross-coupled pair, a coupling pair driven through R1 and R2 by the other stage, and a limiter on one pair of filter phases whose tail runs through a 20 GHz trap (`gaitrip/primitives/tail_trap.py`). The polyphase filter, whose bias pin holds the limiters' bases on VDD, and the tail mirror (a 159-unit `mirror_array`) are shared. Its ports follow the table below.
 
 | Port | Description |
 |---|---|
