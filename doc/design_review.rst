@@ -36,7 +36,11 @@ the ``freerun`` bench, and Section 1.6 gives the run or test of it that covers
 each finding it bears on. The review of that part is Section 3. The second
 part of step 4 added the trap, the notch and the wider limiter with the
 limiter's bases on VDD. Section 1.7 gives its coverage and Section 4 its
-review. The steps of the order of work ("gaitrip: 30 GHz
+review. The third part of step 4 added the locked testbench with its
+calibration and two faults. Section 1.8 gives its coverage, Section 5 the
+cases of the third review of the plan, and Section 6 the change of the
+coupling and limiter currents that the I/Q error over mismatch needed, with
+its review. The steps of the order of work ("gaitrip: 30 GHz
 Quadrature Injection-Locked Tripler on SG13G2", Section 11) are listed in the
 table below, and every finding names the step that adds its covering test.
 

@@ -6,6 +6,7 @@ import math
 import re
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,7 +15,8 @@ import pytest
 from blocks.tripler.benches import CALIBRATION, LOCKED
 from gaitrip.templates import LIBRARY
 
-CASES           = Path(__file__).resolve().parent / "cases" / "calibration"
+ROOT            = Path(__file__).resolve().parent.parent
+CASES           = ROOT / "tests" / "cases" / "calibration"
 RECORD          = "record.txt"
 
 NOMINAL, TOP    = LOCKED["nominal"], LOCKED["top"]
@@ -27,6 +29,8 @@ WATCH           = {name: CALIBRATION[name] for name in ("limit", "crossings", "p
 FIN             = 10e9
 START           = 2e-9
 OFFSET          = 300e6
+LOCKED_MAY_FAIL = [bench for bench in tomllib.loads((ROOT / "signoff" / "tripler.toml").read_text())["bench"]
+                   if bench["name"] == "locked"][0]["may_fail"]
 REJECTION       = 30
 
 
@@ -36,8 +40,10 @@ def simulate(folder, name, deck):
     record = folder / RECORD
     record.unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=60)
+    # A measure that finds nothing is how the step sees a ring too slow to count, as the bench's may_fail allows
+    allowed = re.compile(rf"^Error: measure\s+({'|'.join(LOCKED_MAY_FAIL)})\b")
     complaints = [line for line in (result.stdout + result.stderr).splitlines()
-                  if line.lower().startswith(("error", "warning"))]
+                  if line.lower().startswith(("error", "warning")) and not allowed.match(line)]
 
     assert result.returncode == 0, result.stderr
     assert not complaints, complaints
@@ -292,3 +298,52 @@ def test_ring_at_four_times_input_reads_unlocked(tmp_path):
     assert found["beat"] == pytest.approx(FIN, rel=1e-3)
     assert found["locked"] == 0
     assert found["dir"] == 1
+
+
+# -----------------------------------------------------------------------------
+# A step that pulls in, and a ring too slow to count
+# -----------------------------------------------------------------------------
+
+def step(folder, ramp, hold, harmonic=3):
+    template = LIBRARY.from_string((CASES / "acquiring.sp.j2").read_text())
+    deck = template.render(harmonic=harmonic, ramp=f"{ramp:.12g}", hold=f"{hold:.12g}", fin=FIN, start=START,
+                           stop="5n", watch=CALIBRATION["watch"], rewatch=CALIBRATION["rewatch"], record=RECORD,
+                           **WATCH)
+    text = simulate(folder, "acquiring.sp", deck)
+    locked, direction = re.findall(r"^locked = (\S+) dir = (\S+)$", text, re.MULTILINE)[-1]
+    drifts = [float(value) for value in re.findall(r"^drift = (\S+) rad", text, re.MULTILINE)]
+    return {"locked": int(float(locked)), "dir": int(float(direction)), "again": "watched again" in text,
+            "drifts": drifts, "text": text}
+
+
+def test_output_pulling_in_is_watched_again_and_locks(tmp_path):
+    # 0.8 rad over the first watch, then steady: under the 2 rad of a second look
+    ramp = 0.8 / 0.9e-9
+    found = step(tmp_path, ramp, hold=START + CALIBRATION["watch"] - 0.05e-9)
+
+    assert found["again"]
+    assert found["drifts"][0] == pytest.approx(0.8, abs=0.05)
+    assert found["drifts"][1] < 0.01
+    assert found["locked"] == 1
+
+
+@pytest.mark.parametrize("target, again", [(1.9, True), (2.2, False)])
+def test_second_watch_only_under_two_rad(tmp_path, target, again):
+    ramp = -target / 0.9e-9
+    drift, _ = hand(ramp, 0.0)
+    found = step(tmp_path, ramp, hold=10e-9)
+
+    assert (drift < CALIBRATION["rewatch"]) is again
+    assert found["again"] is again
+    assert found["drifts"][0] == pytest.approx(drift, abs=1e-3)
+    assert found["locked"] == 0
+    assert found["dir"] == -1
+
+
+def test_ring_too_slow_to_count_steps_down(tmp_path):
+    # 25 GHz holds only 25 rising edges in the 1 ns watch, short of the 28 the count needs
+    found = step(tmp_path, 0.0, hold=10e-9, harmonic=2.5)
+
+    assert f"no count of {CALIBRATION['periods']} periods" in found["text"]
+    assert found["locked"] == 0
+    assert found["dir"] == -1

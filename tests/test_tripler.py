@@ -224,8 +224,8 @@ def test_locked_deck_probes_every_hbt_and_bounds_its_run():
     for _, collector, emitter in benches.devices():
         assert f"v({collector}) - v({emitter})" in deck
 
-    # 14 steps of 3 ns, then 5 ns and 9 ns, with 1 ns to spare
-    assert re.search(r"(?m)^\s*tran 0\.5p 5\.7e-08 0 0\.5p$", deck)
+    # 14 steps of 4 ns at most (one watch again), then 5 ns and 9 ns, with 1 ns to spare
+    assert re.search(r"(?m)^\s*tran 0\.5p 7\.1e-08 0 0\.5p$", deck)
     assert "if cal_steps ge 14" in deck
     assert re.search(r"(?m)^Vinp\s+inp\s+0\s+sin\(0 \{vinj / 2\} \{fin\} 0\)$", deck)
     for bit in range(DESIGN.bank_bits):

@@ -22,8 +22,9 @@ FREERUN = {"cell": "tripler", "nominal": DESIGN.nominal_code, "bits": DESIGN.ban
            "kick_a": "200u", "kick_at": "150p", "step": "0.5p", "start": "3n", "stop": "4n", "periods": 20}
 
 # Locked ring: the calibration's steps of 2 ns settle and 1 ns watch, a lock
-# test of 0.3 rad over ten input periods, then 5 ns settle and a 9 ns watch
-CALIBRATION = {"settle": 2e-9, "watch": 1e-9, "limit": 0.3, "crossings": 10, "periods": 27,
+# test of 0.3 rad over ten input periods, then 5 ns settle and a 9 ns watch.
+# A step that drifts by less than 2 rad (half a code) is watched once more.
+CALIBRATION = {"settle": 2e-9, "watch": 1e-9, "limit": 0.3, "crossings": 10, "periods": 27, "rewatch": 2.0,
                "expected": 7, "jump": 3, "steps": 14}
 LOCKED = {"cell": "tripler", "fin": 1e10, "vinj": 0.4, "reference_a": UNIT_CURRENT, "bits": DESIGN.bank_bits,
           "nominal": DESIGN.nominal_code, "top": DESIGN.top_code, "outputs": list(OUTPUTS), "load_r": LOAD_OHM,
@@ -59,7 +60,7 @@ def locked(**changes):
                ("supply", "-i(vdd)")]
     columns += [("vce_" + label.replace(" ", "_"), f"v({collector}) - v({emitter})")
                 for label, collector, emitter in devices()]
-    longest = values["steps"] * (values["settle"] + values["watch"]) + values["final_settle"] + values["final_watch"]
+    longest = values["steps"] * (values["settle"] + 2 * values["watch"]) + values["final_settle"] + values["final_watch"]
     return templates.render("benches/locked.sp.j2", columns=columns, longest=f"{longest + 1e-9:.6g}",
                             saved=[*values["outputs"], "inp", "inn", "vdd#branch", *emitters], **values)
 

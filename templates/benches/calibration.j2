@@ -12,6 +12,8 @@
 * input periods. The frequency over the watch gives the sign of the drift.
   let cal_locked = 1
   let cal_dir = 0
+  let cal_drift = 1e9
+  let cal_alive = 0
   let cal_k = ceil(cal_start * cal_fin - 1e-6)
   let cal_j = 0
   while cal_j lt {{ crossings }}
@@ -22,6 +24,7 @@
       let cal_locked = 0
       break
     end
+    let cal_alive = 1
     let cal_phase_now = 2 * pi * 3 * cal_fin * (cal_t - cal_input)
     if cal_j gt 0
       let cal_phase_now = cal_phase_now - 2 * pi * floor((cal_phase_now - cal_phase_last) / (2 * pi) + 0.5)
@@ -38,23 +41,45 @@
     let cal_phase_last = cal_phase_now
     let cal_j = cal_j + 1
   end
+* A ring too slow to fit the count in the watch still needs fewer codes
   let cal_span = -1
   meas tran cal_span trig vi val=0 rise=1 td=$&cal_start targ vi val=0 rise={{ periods + 1 }} td=$&cal_start
-  if (cal_locked eq 1) & (cal_span gt 0)
+  if cal_span gt 0
     let cal_beat = {{ periods }} / cal_span - 3 * cal_fin
-    let cal_drift = cal_high - cal_low
     let cal_slip = 2 * pi * abs(cal_beat) * cal_span
     if cal_beat gt 0
       let cal_dir = 1
     else
       let cal_dir = -1
     end
-    if (cal_drift ge {{ limit }}) | (cal_slip ge {{ limit }})
-      let cal_locked = 0
+    if cal_locked eq 1
+      let cal_drift = cal_high - cal_low
+      if (cal_drift ge {{ limit }}) | (cal_slip ge {{ limit }})
+        let cal_locked = 0
+      end
     end
     echo "drift = $&cal_drift rad, beat = $&cal_beat Hz" >> {{ record }}
   else
     let cal_locked = 0
+    if cal_alive eq 1
+      let cal_dir = -1
+    end
+    echo "no count of {{ periods }} periods in the watch" >> {{ record }}
+  end
+{% endmacro %}
+
+{% macro step_test(limit, crossings, periods, rewatch, watch, record, output) %}
+  let vi = {{ output }}
+{{ lock_test(limit, crossings, periods, record) }}
+* A ring still pulling in reads the wrong way, so one more watch decides
+  if (cal_locked eq 0) & (cal_drift lt {{ rewatch }})
+    let cal_start = cal_now
+    let cal_now = cal_start + {{ watch }}
+    stop when time = $&cal_now
+    resume
+    let vi = {{ output }}
+    echo "watched again" >> {{ record }}
+{{ lock_test(limit, crossings, periods, record) }}
   end
 {% endmacro %}
 

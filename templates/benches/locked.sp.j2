@@ -1,6 +1,6 @@
 * locked: the tripler injected at fin, calibrated to its band, then watched
 * rendered from templates/benches/locked.sp.j2 by blocks/tripler/benches.py
-{% from "benches/calibration.j2" import search, lock_test %}
+{% from "benches/calibration.j2" import search, step_test %}
 
 .param fin={{ fin }} vinj={{ vinj }}
 
@@ -41,8 +41,8 @@ Ikick   0     loip  pulse(0 {{ kick_a }} {{ kick_at }} 5p 5p 10p 1)
   else
     resume
   end
-  let vi = v(loip) - v(loin)
-{{ lock_test(limit, crossings, periods, record) }}{% endset %}
+{{ step_test(limit, crossings, periods, rewatch, watch, record, "v(loip) - v(loin)") }}
+{% endset %}
 
 .control
 set wr_vecnames
