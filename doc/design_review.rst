@@ -463,6 +463,59 @@ The sizing runs found the points in the list below.
   middle still keeps the swing and the 10 GHz rejection over their rows
   (Section 7.3), and a calibration that lands at an end of the run would not.
 
+1.8 Calibration and the locked testbench
+========================================
+
+The third part of step 4 added the locked testbench (``[[bench]] locked`` of
+``signoff/tripler.toml``), its calibration, its post script
+(``gaitrip/measure/locked.py``) and the faults ``tail_halved`` and
+``ppf_resistor``. The calibration runs in the same transient as the
+measurement. Each step applies a band code with ngspice's ``alter``, settles
+2 ns and tests the lock over 1 ns. The step is locked where the output's phase
+against three times the input's, sampled at the output's first rising
+crossing after each of ten input periods, moves by less than 0.3 rad, and
+where the output frequency over 27 periods is within the same phase of
+30 GHz. Otherwise the sign of the frequency error gives the direction. The
+search starts at code 7 and ends on the middle code of the run of locked
+codes, the upper middle code for an even run, within 14 steps. The watch of
+9 ns follows 5 ns of settling, and the post applies the lock test of
+``gaitrip/measure/lock.py`` (0.1 rad over slices of two input periods, and a
+30 GHz share of at least 0.7). The figures below come from ``signoff run
+signoff/tripler.toml`` at commit COMMIT, on the schematic. The list gives the
+run or test that now covers each finding of Section 1.1 to 1.3 that the
+locked testbench bears on.
+
+* R4 is covered by row ``in_lock`` at tt, slow and fast, by
+  ``tests/test_locked_post.py`` (a slip of one cycle inside the watch, a drift
+  of 0.097 and 0.103 rad against the 0.1 rad limit, and the post's refusal of
+  a missing, empty, short or garbled file) and by ``tests/test_calibration.py``
+  (the step's lock test on planted phase ramps of 0.295 and 0.305 rad, a
+  ±300 MHz offset and a ring at 40 GHz). The bisected edges and the lock-gate
+  cases wait for the lock testbench.
+* R7 is covered by row ``vce_peak``. The largest peak Vce is VCE_FAST V at fast,
+  and Section 7.7 of the sizing datasheet gives it at the crossings.
+* R8 is covered by ``[[fault]] ppf_resistor``. Section 7.6 of the sizing
+  datasheet predicted it, and the fault was not caught: the I/Q error was
+  PPF_TT, PPF_SLOW and PPF_FAST° at tt, slow and fast. It stays planted and is
+  listed as ``misses:ppf_resistor``.
+* R9 and S3 are covered by rows ``reject_20g`` (at least REJ20 dB without
+  mismatch) and ``reject_20g_mc`` (at least REJ20MC dB over 40 samples). Every
+  source of the testbench starts at zero. The input coupling (603 fF into the
+  1.1 kΩ bias resistor) has a time constant of 0.66 ns, so the 5 ns settle
+  before the watch is 7.5 of them. The first calibration step watches from
+  2 ns, after 3 of them, while a sine that starts at zero leaves about 5 mV
+  on the coupling.
+* S4 is covered by row ``iq_error``, because the post takes the signed phase
+  of Q against I and prints its magnitude. A swapped sense reads 176.4° in
+  ``tests/test_locked_post.py``.
+* B1 is covered by row ``in_lock`` and the printed band. The calibration chose
+  BANDS at tt, slow and fast, none an end code.
+* B4 is covered by Section 7.6 of the sizing datasheet, which gives the
+  expected figure of each fault at tt, slow and fast before signoff plants it.
+  ``injection_shrunk`` waits for the lock testbench.
+* B5 is covered by the count of Section 5.1 below and the CI times of the
+  closing note of this step.
+
 ------------------------------------------
 2 Cases from the second review of the plan
 ------------------------------------------
@@ -711,3 +764,173 @@ The reviewer did not run bisected lock edges, supply noise into the limiter
 bases, the 40-sample Monte Carlo, the crossings or the ±30 % capacitance at
 fast and fast_hot_low on a centred design, the PM bench, temperature drift or
 the stress on the bank switches.
+
+-------------------------------------------
+5 Cases from the third review of the plan
+-------------------------------------------
+
+The third review of the plan read Section 3.6 (the trap, the notch, the wider
+limiter and the larger tank spirals) and found the four cases of the table
+below. Each now has a test or a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - ID
+     - Severity
+     - Case
+     - Test or run, and what it gave
+     - Status
+   * - E1
+     - high
+     - The notch spiral near its self-resonance makes the tank's loading at 30 GHz hang on capacitance that the model leaves out.
+     - Section 7.5 of the sizing datasheet runs each spiral as the circuit drives it. The notch spiral, now two turns between two 375 fF capacitors, resonates at NOTCH_SELF GHz differentially, NOTCH_MARGIN % over the 45 GHz bound. With every spiral capacitance 30 % high it falls to NOTCH_HIGH GHz. Section 7.4 runs the end codes with the capacitance moved by ±30 %.
+     - Listed. With the capacitance 30 % low code 15 locks at fast and fast_hot_low, with it 30 % high code 0 locks at slow and the notch resonates under 45 GHz (``misses:bank_ends``).
+   * - E2
+     - high
+     - With runs of 7 to 11 codes a search from one side costs seven or more steps.
+     - ``tests/test_calibration.py`` runs the search of ``templates/benches/calibration.j2`` in ngspice on planted maps. Runs of 1, 7 and 11 codes at the bottom, middle and top of the bank give the right code in 4 to 11 steps, every one of the 136 possible runs within the limit of 14, and a map with no locked code gives band −1 in 4 or 5 steps. On the schematic the search took 6 to 8 steps (Section 5.1).
+     - Covered.
+   * - E3
+     - high
+     - A rule that picks by rejection needs a spectral figure and chose a code at fast that missed the peak Vce row.
+     - ``tests/test_calibration.py`` runs even and odd runs at both ends of the bank with a planted rejection in both orders on the two middle codes, and the search takes the upper middle code each time. At slow the run is 1 to 6 and the band is 4, whose swing is SWING_SLOW mV-pk against the 300 mV-pk row.
+     - Covered.
+   * - E4
+     - medium
+     - Halving only the ring's tails leaves about 0.7 of the swing, which passes the 300 mV-pk row.
+     - ``[[fault]] tail_halved`` halves every output of the tail mirror. Section 7.6 of the sizing datasheet predicted TAIL_PRED mV-pk at tt, slow and fast, at the clean band. Signoff's run of the fault calibrated to codes TAIL_BANDS and measured TAIL_RUN mV-pk.
+     - Caught at every corner.
+
+5.1 Simulated time of the tripler's sign-off
+============================================
+
+The count below is taken from the calibration records of ``signoff run
+signoff/tripler.toml`` at commit COMMIT, where each locked run simulates three
+times its calibration steps, plus 5 ns of settling and the 9 ns watch.
+
+COUNT_TABLE
+
+Each run was timed from its folder's first and last files. A locked run cost
+COST s of one core per simulated ns with eight runs at once on the 8-core
+machine, against the 1 s of the plan's Section 8. The faults re-run the locked
+testbench at three corners each. The time of the tripler's sign-off on two
+cores is given in the closing note of this step against the 30 minutes of the
+budget.
+
+--------------------------------
+6 The I/Q error over mismatch
+--------------------------------
+
+The first run of ``iq_error_mc`` (``signoff run signoff/tripler.toml`` on the
+tree that became commit 2414e5a, with the coupling pair still at 6 units, the
+design of Section 1.7) missed the row. Over the 40
+samples at tt the signed I/Q error had a sigma of 2.92°, and 5 samples were
+over 5°, the worst 6.33°. Runs of 16 samples at code 6 with the mismatch of
+one device family at a time gave the sigmas of the table below.
+
+=================  ===========
+Mismatch           Sigma (°)
+=================  ===========
+All families       3.02
+npn13G2 alone      3.66
+sg13_lv_nmos alone 0.07
+cap_cmim alone     0.20
+rppd alone         0.23
+=================  ===========
+
+The kit's npn13G2 mismatch scales each instance's whole area by a Gaussian of
+10 % sigma, whatever its size, so the pairs' capacitances on the tank nodes
+differ between the stages and detune one stage from the other. A larger or
+split pair adds capacitance in proportion and does not lower the mismatch
+between the stages, so the fix acts on the pull between the stages instead:
+the coupling pair's current (quadrature coupling) and the limiter's current
+(injection). The circuit changes were run with ``signoff sim
+signoff/tripler.toml locked --samples 40`` (16 for variant 2) in copies of
+the tree of commit 2414e5a with the design values changed, and the lock range
+at tt with the sizing code's bisection (``locked.edge``) at the calibrated
+band. They are given in the table below.
+
+===========  ========  =======  ====  ===========  =========  ==============  =========
+Variant      Coupling  Limiter  m     Samples      Worst (°)  Lock range tt   Core tt
+===========  ========  =======  ====  ===========  =========  ==============  =========
+Design 1.7   0.3 mA    2.1 mA   0.46  40           6.33       6.89 %          6.54 mA
+1            0.6 mA    2.1 mA   0.92  40           4.93                       7.19 mA
+2            0.3 mA    2.7 mA   0.46  16           5.22                       7.73 mA
+3 (chosen)   0.6 mA    2.7 mA   0.92  40           4.83       6.60 %          8.41 mA
+4            0.8 mA    2.1 mA   1.23  40           4.43       4.23 %          7.63 mA
+5            1.0 mA    2.1 mA   1.54  40           4.09                       8.07 mA
+6            0.6 mA    3.0 mA   0.92  40           4.79       7.92 %          9.02 mA
+===========  ========  =======  ====  ===========  =========  ==============  =========
+
+The quadrature coupling is the lever, and the limiter's current does little
+for the error. A first review of variant 4 (below) found that more coupling
+current loads the tank and lowers the injection ratio, so the lock range fell
+to 4.2 to 4.9 % at every condition it ran. Variant 3 adds limiter current to
+win the range back, and was taken (commit 27ee692). Its samples keep the row
+by 0.17°, the thinnest margin of any row, and the worst sample is the same
+one (sample 25) in every variant. Variant 6 gives more range for 0.6 mA more,
+and a second review found its calibration failing at slow (G1 below).
+
+Both changes were reviewed by a reviewer given only the requirements, the
+plan and the proposal, who ran the cases in copies of the project. Their
+findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 40
+
+   * - ID
+     - Severity
+     - Failing case
+     - Disposition
+   * - F1
+     - high
+     - Variant 4 locks over 4.23 % at tt, 4.90 % at slow and 4.58 % at fast at the calibrated band, against the 6 % row (the design of Section 1.7 gave 6.89, 7.99 and 6.97 %). Q_T fell from 4.25 to 3.74 at tt.
+     - Variant 4 was dropped. Variant 3 locks over 6.60 % at tt, 7.76 % at slow and 7.07 % at fast by the same bisection.
+   * - F2
+     - medium
+     - With m = 1.23 the plan expects the transistor range to be (π/2)·√(1 + m²) = 2.49 times the formula's, outside the factor of 2 of its acceptance. The measured ratio was 1.05.
+     - See G2.
+   * - F3
+     - medium
+     - Variant 4 leaves the carrier 2.4 % over the low edge and 1.9 % under the high edge at tt, under the 3.3 % by which the plan moves the window over temperature.
+     - Dropped with variant 4. See G6 for variant 3.
+   * - F4
+     - low
+     - Variant 4's coupling tails sit at 0.238 V at slow_cold, 0.076 V over saturation, and carry 7 % under their current.
+     - Variant 3's coupling tails sit at 0.247 V (G5).
+   * - F5
+     - low
+     - ``signoff/pending`` and the sizing datasheet still gave the earlier mirror and currents.
+     - Both follow variant 3 now.
+   * - G1
+     - high
+     - Variant 6 ends its calibration at slow with band −1. Code 7 read a beat of +111 MHz while still pulling in, so the search went up to code 10, where the ring free-runs at 27.33 GHz and 28 rising edges do not fit in the 1 ns watch. The step gave no direction and the search stopped. Variant 3 and the design had the same weakness.
+     - Fixed in commit 78b925c. A step whose count does not fit the watch while the output runs steps down, and a step that drifts by less than 2 rad is watched for one more ns. ``tests/test_calibration.py`` covers both (a 25 GHz output, and an output pulling in during the watch). Variant 6 at slow then calibrated to G1_RESULT.
+   * - G2
+     - medium
+     - m = 0.92 breaks the m ≤ 0.5 of the fixes of R2 and R6, and the plan's expected ratio (π/2)·√(1 + m²) = 2.14 lies outside the factor of 2. Worked with the tank of the design of Section 1.7, the formula gives 6.37 % at tt, and the measured ranges are 1.04, 1.15 and 1.11 times that at tt, slow and fast.
+     - Accepted. The acceptance (a factor of 2) holds, and the m/(2 Q_T) centring of R2 is no longer used, because the band bank places the window. The formula study stays listed (``study:formula_agreement``).
+   * - G3
+     - low
+     - The I_osc taken for G2 (0.893 mA) is more than the tails can give, (2/π)(0.65 + 0.6) = 0.796 mA.
+     - Left to the formula study.
+   * - G4
+     - low
+     - The core draws 8.41 mA at tt and 8.73 mA at fast, against the 3.5 mA of the plan's current budget. Variant 6 reached 9.34 mA at fast.
+     - The ``core_current`` row (10 mA) holds at every condition (Section 7.7 of the sizing datasheet).
+   * - G5
+     - low
+     - At slow_cold the limiter drain is 0.217 V, 55 mV over the mirror's saturation voltage, and every tail runs 6.5 to 8.4 % under its nominal current there, more than the 5 % of the mirror's own ratio row.
+     - Accepted. The locked rows hold at slow_cold (Section 7.7). The mirror's row is qualified at 0.3 V on its own bench.
+   * - G6
+     - low
+     - No failing case. At tt the window centre moves 1.3 % between −40 °C at 1.26 V and 85 °C at 1.14 V, both ends calibrate to code 7 and lock with every row met, and the cold range is 6.38 %.
+     - The drift study stays listed (``study:drift``).
+
+The reviewers also found the cases below clean for variant 3: start-up at
+all 16 codes at tt, slow and fast with Q leading I by 89.88 to 90.18°, no
+locked run reaching code 0 or 15, and a peak Vce of at most 1.225 V at the
+crossings. The 159-unit mirror of variant 3 was not drawn or checked.

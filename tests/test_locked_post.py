@@ -302,3 +302,13 @@ def test_stop_within_half_a_step_of_the_last_sample(past, passes):
     else:
         with pytest.raises(locked.WaveformError):
             locked.figures(record, table)
+
+
+def test_notes_of_the_calibration_steps_are_read_over(tmp_path, capsys):
+    lines = (CASES / "calibration.txt").read_text().splitlines()
+    notes = ["watched again", f"no count of 27 periods in the watch"]
+    record = tmp_path / "calibration.txt"
+    record.write_text("\n".join(lines[:3] + notes + lines[3:]) + "\n")
+
+    assert locked.main([str(record), str(CASES / "locked.txt")]) == 0
+    assert "in_lock = 1" in capsys.readouterr().out

@@ -18,6 +18,7 @@ from .quadrature import WaveformError, read_table
 ORDER           = 3             # output over input frequency
 SLICE_PERIODS   = 2             # input periods in each slice of the lock test
 PAIR            = re.compile(r"(\w+) = (\S+)")
+NOTES           = ("calibration from", "watched again", "no count of")
 
 
 class RecordError(WaveformError):
@@ -56,7 +57,7 @@ def read_record(path):
     pairs = {}
     for line in lines:
         found = PAIR.findall(line)
-        if line.strip() and not found and not line.startswith("calibration from"):
+        if line.strip() and not found and not line.startswith(NOTES):
             raise RecordError(f"{path}: a line holds no name = value: {line.strip()[:60]}")
         if not line.startswith(("step =", "drift =")):
             pairs.update(found)
