@@ -873,9 +873,10 @@ by 0.17°, the thinnest margin of any row, and the worst sample is the same
 one (sample 25) in every variant. Variant 6 gives more range for 0.6 mA more,
 and a second review found its calibration failing at slow (G1 below).
 
-Both changes were reviewed by a reviewer given only the requirements, the
-plan and the proposal, who ran the cases in copies of the project. Their
-findings are listed in the table below.
+Variant 4, and then variants 3 and 6, went to a reviewer who had only the
+requirements, the plan and the proposal, and who ran the cases in copies of
+the project. The findings (F for variant 4, G for variants 3 and 6) are
+listed in the table below.
 
 .. list-table::
    :header-rows: 1

@@ -208,4 +208,4 @@ def test_statements_name_the_miss(tmp_path):
 
 
 def test_no_crossings_give_empty_statements():
-    assert crossing_statements(None) == {"crossings": "", "crossing_misses": ""}
+    assert crossing_statements(None) == {"crossings": "", "crossing_misses": "", "crossings_file": ""}

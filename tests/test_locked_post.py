@@ -306,7 +306,7 @@ def test_stop_within_half_a_step_of_the_last_sample(past, passes):
 
 def test_notes_of_the_calibration_steps_are_read_over(tmp_path, capsys):
     lines = (CASES / "calibration.txt").read_text().splitlines()
-    notes = ["watched again", f"no count of 27 periods in the watch"]
+    notes = ["watched again", "no count of 27 periods in the watch"]
     record = tmp_path / "calibration.txt"
     record.write_text("\n".join(lines[:3] + notes + lines[3:]) + "\n")
 

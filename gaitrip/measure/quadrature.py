@@ -56,6 +56,29 @@ def wrap(degrees):
 # Reading wrdata files
 # -----------------------------------------------------------------------------
 
+def numbers(path, number, line, width, names=""):
+    """One row of a waveform file, every value finite."""
+    try:
+        values = [float(word) for word in line.split()]
+    except ValueError as error:
+        raise WaveformError(f"{path}:{number}: not a row of numbers") from error
+    if len(values) != width:
+        raise WaveformError(f"{path}:{number}: {len(values)} columns, expected {width}{names}")
+    if not all(math.isfinite(value) for value in values):
+        raise WaveformError(f"{path}:{number}: a value is not finite")
+    return values
+
+
+def rising_time(path, rows):
+    """The first column, which must hold two samples or more and rise."""
+    if len(rows) < 2:
+        raise WaveformError(f"{path} holds fewer than two samples")
+    time = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise WaveformError(f"{path}: time does not rise from sample to sample")
+    return time
+
+
 def read_wrdata(path, names):
     """ngspice's wrdata writes a time column before every vector's column."""
     path = Path(path)
@@ -68,23 +91,11 @@ def read_wrdata(path, names):
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError as error:
-            raise WaveformError(f"{path}:{number}: not a row of numbers") from error
-        if len(values) != 2 * len(names):
-            raise WaveformError(f"{path}:{number}: {len(values)} columns, expected {2 * len(names)} for {' '.join(names)}")
-        if not all(math.isfinite(value) for value in values):
-            raise WaveformError(f"{path}:{number}: a value is not finite")
+        values = numbers(path, number, line, 2 * len(names), f" for {' '.join(names)}")
         if any(values[2 * index] != values[0] for index in range(len(names))):
             raise WaveformError(f"{path}:{number}: the time columns differ")
         rows.append(values)
-
-    if len(rows) < 2:
-        raise WaveformError(f"{path} holds fewer than two samples")
-    time = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise WaveformError(f"{path}: time does not rise from sample to sample")
+    time = rising_time(path, rows)
     signals = {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(names)}
     return Waveforms(time, signals)
 
@@ -101,22 +112,8 @@ def read_table(path):
     names = lines[0].split()
     if len(names) < 2 or names[0] != "time" or len(set(names)) != len(names):
         raise WaveformError(f"{path}:1: not a line of distinct names that starts with time")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError as error:
-            raise WaveformError(f"{path}:{number}: not a row of numbers") from error
-        if len(values) != len(names):
-            raise WaveformError(f"{path}:{number}: {len(values)} columns, expected {len(names)}")
-        if not all(math.isfinite(value) for value in values):
-            raise WaveformError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise WaveformError(f"{path} holds fewer than two samples")
-    time = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise WaveformError(f"{path}: time does not rise from sample to sample")
+    rows = [numbers(path, number, line, len(names)) for number, line in enumerate(lines[1:], start=2)]
+    time = rising_time(path, rows)
     return Waveforms(time, {name: [row[index] for row in rows] for index, name in enumerate(names) if index})
 
 

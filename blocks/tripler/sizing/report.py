@@ -283,7 +283,7 @@ def crossing_misses(values):
 
 def crossing_statements(path):
     if path is None:
-        return {"crossings": "", "crossing_misses": ""}
+        return {"crossings": "", "crossing_misses": "", "crossings_file": ""}
     values = crossing_values(path)
     order = [condition for condition in CONDITIONS if condition in values]
     head = ("Condition", "Band", "In lock", "Swing (mV)", "I/Q error (°)", "10 GHz rej. (dB)", "20 GHz rej. (dB)",
@@ -292,7 +292,7 @@ def crossing_statements(path):
     rows = [(condition, *(fmt.format(values[condition][name]) if name in values[condition] else "" for name, fmt in
                           zip(CROSSING_ROWS, formats))) for condition in order]
     misses = crossing_misses({condition: values[condition] for condition in order})
-    return {"crossings": simple_table(head, rows),
+    return {"crossings": simple_table(head, rows), "crossings_file": str(path),
             "crossing_misses": listing(f"{name} at {condition} ({value:g} against {limit})"
                                        for condition, name, value, limit in misses) or "none"}
 
