@@ -909,7 +909,7 @@ listed in the table below.
    * - G1
      - high
      - Variant 6 ends its calibration at slow with band −1. Code 7 read a beat of +111 MHz while still pulling in, so the search went up to code 10, where the ring free-runs at 27.33 GHz and 28 rising edges do not fit in the 1 ns watch. The step gave no direction and the search stopped. Variant 3 and the design had the same weakness.
-     - Fixed in commit 78b925c. A step whose count does not fit the watch while the output runs steps down, and a step that drifts by less than 2 rad is watched for one more ns. ``tests/test_calibration.py`` covers both (a 25 GHz output, and an output pulling in during the watch). Variant 6 at slow then calibrated to G1_RESULT.
+     - Fixed in commit 78b925c. A step whose count does not fit the watch while the output runs steps down, and a step that drifts by less than 2 rad is watched for one more ns. ``tests/test_calibration.py`` covers both (a 25 GHz output, and an output pulling in during the watch). Variant 6 at slow then watched code 7 twice, read the ring as fast, and calibrated to code 4 (run 1 to 6) in 6 steps.
    * - G2
      - medium
      - m = 0.92 breaks the m ≤ 0.5 of the fixes of R2 and R6, and the plan's expected ratio (π/2)·√(1 + m²) = 2.14 lies outside the factor of 2. Worked with the tank of the design of Section 1.7, the formula gives 6.37 % at tt, and the measured ranges are 1.04, 1.15 and 1.11 times that at tt, slow and fast.
