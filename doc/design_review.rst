@@ -475,13 +475,17 @@ measurement. Each step applies a band code with ngspice's ``alter``, settles
 against three times the input's, sampled at the output's first rising
 crossing after each of ten input periods, moves by less than 0.3 rad, and
 where the output frequency over 27 periods is within the same phase of
-30 GHz. Otherwise the sign of the frequency error gives the direction. The
-search starts at code 7 and ends on the middle code of the run of locked
+30 GHz. Otherwise the sign of the frequency error gives the direction. A
+step that drifts by less than 2 rad is watched for one more ns, because a
+ring still pulling in can read the wrong way, and a ring too slow for the
+count steps down (finding G1 of Section 6). The search starts at code 7 and ends on the middle code of the run of locked
 codes, the upper middle code for an even run, within 14 steps. The watch of
 9 ns follows 5 ns of settling, and the post applies the lock test of
 ``gaitrip/measure/lock.py`` (0.1 rad over slices of two input periods, and a
 30 GHz share of at least 0.7). The figures below come from ``signoff run
-signoff/tripler.toml`` at commit COMMIT, on the schematic. The list gives the
+signoff/tripler.toml`` at commit 588991b, on the schematic, and from the
+sizing datasheet, whose runs were made at commit 27ee692 and rendered again
+from their saved results once the crossings had run. The list gives the
 run or test that now covers each finding of Section 1.1 to 1.3 that the
 locked testbench bears on.
 
@@ -492,14 +496,14 @@ locked testbench bears on.
   (the step's lock test on planted phase ramps of 0.295 and 0.305 rad, a
   ±300 MHz offset and a ring at 40 GHz). The bisected edges and the lock-gate
   cases wait for the lock testbench.
-* R7 is covered by row ``vce_peak``. The largest peak Vce is VCE_FAST V at fast,
+* R7 is covered by row ``vce_peak``. The largest peak Vce is 1.218 V at fast,
   and Section 7.7 of the sizing datasheet gives it at the crossings.
 * R8 is covered by ``[[fault]] ppf_resistor``. Section 7.6 of the sizing
   datasheet predicted it, and the fault was not caught: the I/Q error was
-  PPF_TT, PPF_SLOW and PPF_FAST° at tt, slow and fast. It stays planted and is
+  1.53, 0.66 and 1.44° at tt, slow and fast. It stays planted and is
   listed as ``misses:ppf_resistor``.
-* R9 and S3 are covered by rows ``reject_20g`` (at least REJ20 dB without
-  mismatch) and ``reject_20g_mc`` (at least REJ20MC dB over 40 samples). Every
+* R9 and S3 are covered by rows ``reject_20g`` (at least 89.7 dB without
+  mismatch) and ``reject_20g_mc`` (at least 39.5 dB over 40 samples). Every
   source of the testbench starts at zero. The input coupling (603 fF into the
   1.1 kΩ bias resistor) has a time constant of 0.66 ns, so the 5 ns settle
   before the watch is 7.5 of them. The first calibration step watches from
@@ -509,7 +513,8 @@ locked testbench bears on.
   of Q against I and prints its magnitude. A swapped sense reads 176.4° in
   ``tests/test_locked_post.py``.
 * B1 is covered by row ``in_lock`` and the printed band. The calibration chose
-  BANDS at tt, slow and fast, none an end code.
+  codes 7, 4 and 11 at tt, slow and fast, none an end code, which are the
+  middle codes of the runs that the sizing code's longer lock test finds.
 * B4 is covered by Section 7.6 of the sizing datasheet, which gives the
   expected figure of each fault at tt, slow and fast before signoff plants it.
   ``injection_shrunk`` waits for the lock testbench.
@@ -785,39 +790,52 @@ below. Each now has a test or a run.
    * - E1
      - high
      - The notch spiral near its self-resonance makes the tank's loading at 30 GHz hang on capacitance that the model leaves out.
-     - Section 7.5 of the sizing datasheet runs each spiral as the circuit drives it. The notch spiral, now two turns between two 375 fF capacitors, resonates at NOTCH_SELF GHz differentially, NOTCH_MARGIN % over the 45 GHz bound. With every spiral capacitance 30 % high it falls to NOTCH_HIGH GHz. Section 7.4 runs the end codes with the capacitance moved by ±30 %.
-     - Listed. With the capacitance 30 % low code 15 locks at fast and fast_hot_low, with it 30 % high code 0 locks at slow and the notch resonates under 45 GHz (``misses:bank_ends``).
+     - Section 7.5 of the sizing datasheet runs each spiral as the circuit drives it. The notch spiral, now two turns between two 375 fF capacitors, resonates at 47.99 GHz differentially, 6.6 % over the 45 GHz bound. With every spiral capacitance 30 % high it falls to 42.37 GHz. Section 7.4 runs the end codes with the capacitance moved by ±30 %.
+     - Listed. With the capacitance 30 % low code 15 locks at fast and fast_hot_low, with it 30 % high code 0 locks at slow and the notch resonates under 45 GHz (``misses:bank_ends``, ``misses:notch_resonance``).
    * - E2
      - high
      - With runs of 7 to 11 codes a search from one side costs seven or more steps.
-     - ``tests/test_calibration.py`` runs the search of ``templates/benches/calibration.j2`` in ngspice on planted maps. Runs of 1, 7 and 11 codes at the bottom, middle and top of the bank give the right code in 4 to 11 steps, every one of the 136 possible runs within the limit of 14, and a map with no locked code gives band −1 in 4 or 5 steps. On the schematic the search took 6 to 8 steps (Section 5.1).
+     - ``tests/test_calibration.py`` runs the search of ``templates/benches/calibration.j2`` in ngspice on planted maps. Runs of 1, 7 and 11 codes at the bottom, middle and top of the bank give the right code in 4 to 11 steps, every one of the 136 possible runs within the limit of 14, and a map with no locked code gives band −1 in 4 or 5 steps. On the schematic the search took 6 or 7 steps on the clean design and up to 14 on a fault (Section 5.1).
      - Covered.
    * - E3
      - high
      - A rule that picks by rejection needs a spectral figure and chose a code at fast that missed the peak Vce row.
-     - ``tests/test_calibration.py`` runs even and odd runs at both ends of the bank with a planted rejection in both orders on the two middle codes, and the search takes the upper middle code each time. At slow the run is 1 to 6 and the band is 4, whose swing is SWING_SLOW mV-pk against the 300 mV-pk row.
+     - ``tests/test_calibration.py`` runs even and odd runs at both ends of the bank with a planted rejection in both orders on the two middle codes, and the search takes the upper middle code each time. At slow the run is 1 to 6 and the band is 4, whose swing is 477 mV-pk against the 300 mV-pk row.
      - Covered.
    * - E4
      - medium
      - Halving only the ring's tails leaves about 0.7 of the swing, which passes the 300 mV-pk row.
-     - ``[[fault]] tail_halved`` halves every output of the tail mirror. Section 7.6 of the sizing datasheet predicted TAIL_PRED mV-pk at tt, slow and fast, at the clean band. Signoff's run of the fault calibrated to codes TAIL_BANDS and measured TAIL_RUN mV-pk.
-     - Caught at every corner.
+     - ``[[fault]] tail_halved`` keeps two of the four fingers of every output unit of the tail mirror, which halves each tail exactly (27.0 against 54.0 µA at tt by a DC run). Section 7.6 of the sizing datasheet predicted 337, 269 and 361 mV-pk at tt, slow and fast at the clean band, with the reference halved instead. The locked testbench with the fault applied (``signoff sim signoff/tripler.toml locked --samples 0`` on a copy of commit 7b9a3ea) calibrated to codes 7, 8 and 11 and gave 316, 89 and 340 mV-pk. At slow the weakened ring locks at every code, so the calibration takes code 8, far from the tank's centre.
+     - Caught at slow only, which fails the ``swing`` row. At tt and fast the swing stays over 300 mV-pk, as predicted. A first patch that drew each output at w = 20 µm with four fingers cut the tails to 0.40 of their current and was caught at every corner, so it was replaced by the exact half.
 
 5.1 Simulated time of the tripler's sign-off
 ============================================
 
 The count below is taken from the calibration records of ``signoff run
-signoff/tripler.toml`` at commit COMMIT, where each locked run simulates three
-times its calibration steps, plus 5 ns of settling and the 9 ns watch.
+signoff/tripler.toml`` at commit 588991b. Each locked run simulates 3 ns a
+calibration step (4 ns where the step is watched again), then 5 ns of settling
+and the 9 ns watch. The tail_halved runs are those of the first patch, whose
+calibration took 9 to 14 steps. The count is given in the table below.
 
-COUNT_TABLE
+============================  ====  ==============  =============
+Runs                          Runs  Steps each      Simulated ns
+============================  ====  ==============  =============
+locked, tt, slow and fast     3     6 to 7          102
+locked, 40 samples at tt      40    7               1406
+tail_halved, three corners    3     9 to 14         151
+ppf_resistor, three corners   3     6 to 7          99
+freerun, tt, slow and fast    3     16 codes        192
+Total                         52                    1950
+============================  ====  ==============  =============
 
-Each run was timed from its folder's first and last files. A locked run cost
-COST s of one core per simulated ns with eight runs at once on the 8-core
-machine, against the 1 s of the plan's Section 8. The faults re-run the locked
-testbench at three corners each. The time of the tripler's sign-off on two
-cores is given in the closing note of this step against the 30 minutes of the
-budget.
+Each run was timed from its folder's first and last files. The whole count
+took 4573 s of one core, 2.35 s per simulated ns, with eight runs at once while
+the sizing study ran six more on the same 8 cores. Alone on the machine, with
+eight runs at once, the first run of the locked testbench (on the tree that
+became commit 2414e5a) took 1.56 s per simulated ns, against the 1 s of the
+plan's Section 8. At that cost the count needs about 25 minutes on two cores.
+The time of the tripler's sign-off on two cores is given in the closing note
+of this step against the 30 minutes of the budget.
 
 --------------------------------
 6 The I/Q error over mismatch
@@ -830,15 +848,15 @@ samples at tt the signed I/Q error had a sigma of 2.92°, and 5 samples were
 over 5°, the worst 6.33°. Runs of 16 samples at code 6 with the mismatch of
 one device family at a time gave the sigmas of the table below.
 
-=================  ===========
-Mismatch           Sigma (°)
-=================  ===========
-All families       3.02
-npn13G2 alone      3.66
-sg13_lv_nmos alone 0.07
-cap_cmim alone     0.20
-rppd alone         0.23
-=================  ===========
+==================  =========
+Mismatch            Sigma (°)
+==================  =========
+All families        3.02
+npn13G2 alone       3.66
+sg13_lv_nmos alone  0.07
+cap_cmim alone      0.20
+rppd alone          0.23
+==================  =========
 
 The kit's npn13G2 mismatch scales each instance's whole area by a Gaussian of
 10 % sigma, whatever its size, so the pairs' capacitances on the tank nodes

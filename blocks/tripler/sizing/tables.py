@@ -316,8 +316,8 @@ def network_tables(study):
                      f"{found.notch_resonance / 1e9:.2f}", f"{found.notch_at:.1f}",
                      f"{100 * found.asymmetry(networks.TRAP_AT):.2f}",
                      f"{100 * found.asymmetry(networks.CARRIER_AT):.2f}"))
-    filters = table(("Condition", "Trap f_res (GHz)", "Trap |Z| 20 GHz (Ω)", "Notch f_res (GHz)",
-                     "Notch |Z| 10 GHz (Ω)", "Sides 20 GHz (%)", "Sides 30 GHz (%)"), rows)
+    filters = table(("Condition", "Trap f_res (GHz)", "Trap Z 20 GHz (Ω)", "Notch f_res (GHz)",
+                     "Notch Z 10 GHz (Ω)", "Sides 20 GHz (%)", "Sides 30 GHz (%)"), rows)
     modes = []
     for condition in CONDITIONS:
         found = study.networks[condition]
@@ -329,9 +329,9 @@ def network_tables(study):
                           f"{peak[1]:.0f}" if peak else "",
                           *(f"{abs(common.at(frequency)):.0f}" for frequency in networks.RING_HARMONICS),
                           f"{abs(found.differential[code].at(networks.CARRIER_AT)):.0f}"))
-    common = table(("Condition", "Code", "CM peak (GHz)", "CM peak |Z| (Ω)",
-                    *(f"CM |Z| {frequency / 1e9:g} GHz (Ω)" for frequency in networks.RING_HARMONICS),
-                    "DM |Z| 30 GHz (Ω)"), modes)
+    common = table(("Condition", "Code", "CM peak (GHz)", "CM peak Z (Ω)",
+                    *(f"CM Z {frequency / 1e9:g} GHz (Ω)" for frequency in networks.RING_HARMONICS),
+                    "DM Z 30 GHz (Ω)"), modes)
     return {"filters": filters, "common": common}
 
 
