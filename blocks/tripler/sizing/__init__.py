@@ -2,10 +2,13 @@
 # __init__.py              Tripler sizing study on the kit's models
 # -----------------------------------------------------------------------------
 
+from pathlib import Path
+
 from gaitrip import kitsim
 
 CONDITIONS = tuple(kitsim.CONDITIONS)
 SIGNED_OFF = kitsim.SIGNED_OFF
+LIMITS     = Path(__file__).resolve().parents[3] / "signoff" / "tripler.limits.toml"
 
 
 class SizingError(RuntimeError):

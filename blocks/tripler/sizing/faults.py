@@ -3,21 +3,29 @@
 # -----------------------------------------------------------------------------
 
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from gaitrip.primitives.guard_ring import snap
 
 from ..design import DESIGN, UNIT_CURRENT
-from . import SizingError, locked
+from . import LIMITS, SizingError, locked
 
 CORNERS         = ("tt", "slow", "fast")
 LONG            = 1.3           # the ppf_resistor fault's length over the drawn length
 SPREAD          = (-1, 0, 1)    # codes around the clean band, where the fault's calibration may land
 
-# Fault, the row that must catch it, its figure on Injected, and the row's limit
-FAULTS = {"tail_halved": ("swing", "swing_mvpk", "min", 300.0),
-          "ppf_resistor": ("iq_error", "iq_error_deg", "max", 5.0)}
+def row_limit(name):
+    """("min" or "max", limit) of a binding row of the locked specification."""
+    row = next(row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == name)
+    side = "min" if "min" in row else "max"
+    return side, float(row[side])
+
+
+# Fault, the row that must catch it, its figure on Injected, and the row's bound
+FAULTS = {fault: (row, figure, *row_limit(row)) for fault, row, figure in
+          (("tail_halved", "swing", "swing_mvpk"), ("ppf_resistor", "iq_error", "iq_error_deg"))}
 
 
 @dataclass(frozen=True)

@@ -16,7 +16,7 @@ from gaitrip.templates import simple_table
 
 from .. import limiter, render
 from ..design import CARRIER, LOAD_FARAD, LOAD_OHM, UNIT_CURRENT
-from . import CONDITIONS, SIGNED_OFF, SizingError, faults, locked, networks, resonance
+from . import CONDITIONS, LIMITS, SIGNED_OFF, SizingError, faults, locked, networks, resonance
 from .figures import (CURRENT_LIMIT, HARMONIC, LOAD_TOLERANCE, LOCK_K, LOCK_ROW, greatest, least, load_check, lock,
                       node_capacitance, phase_noise_penalty)
 from .freerun import LEAD_TOLERANCE
@@ -238,7 +238,6 @@ def facts(study):
 # Locked testbench at the crossings, from signoff's values
 # -----------------------------------------------------------------------------
 
-LIMITS          = Path(__file__).resolve().parents[3] / "signoff" / "tripler.limits.toml"
 CROSSING_ROWS   = ("band", "in_lock", "swing", "iq_error", "reject_10g", "reject_20g", "core_current", "vce_peak")
 
 
