@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -10,6 +11,7 @@ from blocks.tripler.design import DESIGN
 from blocks.tripler.sizing import SizingError, resonance
 from blocks.tripler.sizing.networks import Sweep, run_impedances
 from blocks.tripler.sizing.resonance import NOTCH_LIMIT, Resonances, SpiralResonance, resonances_of, self_resonance
+from blocks.tripler.sizing.tables import resonance_table
 from gaitrip import inductor
 
 
@@ -83,16 +85,22 @@ def test_missing_or_flat_spiral_sweep_fails():
         resonances_of("tt", sweeps)
 
 
-def test_table_rows():
-    found = Resonances("tt", SpiralResonance("tank", 103.654e9), SpiralResonance("trap", 45.43e9),
-                       SpiralResonance("notch", 47.99e9))
+def test_table_gives_each_scale_in_its_column():
+    def planted(tank, trap, notch):
+        return Resonances("tt", SpiralResonance("tank", tank), SpiralResonance("trap", trap),
+                          SpiralResonance("notch", notch))
 
-    assert resonance.rows(found) == [
-        ("Tank spiral", "into LA, LB on VDD", "103.65", "3.46"),
-        ("Tail trap spiral", "into the emitter end, mirror end on AC ground", "45.43", "1.51"),
-        ("Notch spiral", "differential across its ports, rppd returns to VSS", "47.99", "1.60"),
-    ]
-    assert len(resonance.HEAD) == len(resonance.rows(found)[0])
+    # Given out of order, so that the columns must be sorted by scale
+    study = SimpleNamespace(resonances={1.3: planted(90.91e9, 39.85e9, 42.37e9),
+                                        0.7: planted(123.89e9, 54.30e9, 56.65e9),
+                                        1.0: planted(103.65e9, 45.43e9, 47.99e9)})
+    lines = resonance_table(study).splitlines()
+
+    assert "C × 0.7" in lines[1] and lines[1].index("C × 0.7") < lines[1].index("C × 1 ") < lines[1].index("C × 1.3")
+    assert lines[3].split()[-3:] == ["123.89", "103.65", "90.91"]
+    assert lines[4].split()[-3:] == ["54.30", "45.43", "39.85"]
+    assert lines[5].split()[-3:] == ["56.65", "47.99", "42.37"]
+    assert lines[5].startswith("Notch spiral")
 
 
 # -----------------------------------------------------------------------------

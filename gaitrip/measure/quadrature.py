@@ -121,14 +121,19 @@ def read_table(path):
 # Fourier coefficient over whole periods
 # -----------------------------------------------------------------------------
 
-def window(waveforms, frequency, start, stop):
-    """The last whole number of periods inside start to stop, which the data must cover."""
-    if frequency <= 0 or stop <= start:
-        raise WaveformError(f"no window at {frequency:g} Hz from {start:g} to {stop:g} s")
+def check_covers(waveforms, start, stop):
+    """The data must reach each end of the window to within half its longest step."""
     step = max(later - earlier for earlier, later in zip(waveforms.time, waveforms.time[1:]))
     if waveforms.time[0] > start + step / 2 or waveforms.time[-1] < stop - step / 2:
         raise WaveformError(f"the waveform runs from {waveforms.time[0]:g} to {waveforms.time[-1]:g} s, "
                             f"short of the window {start:g} to {stop:g} s")
+
+
+def window(waveforms, frequency, start, stop):
+    """The last whole number of periods inside start to stop, which the data must cover."""
+    if frequency <= 0 or stop <= start:
+        raise WaveformError(f"no window at {frequency:g} Hz from {start:g} to {stop:g} s")
+    check_covers(waveforms, start, stop)
     periods = math.floor((stop - start) * frequency * (1 + 1e-9))
     if periods < 1:
         raise WaveformError(f"the window {start:g} to {stop:g} s holds no whole period at {frequency:g} Hz")

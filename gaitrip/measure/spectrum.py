@@ -6,7 +6,7 @@ import cmath
 import math
 from dataclasses import dataclass
 
-from .quadrature import WaveformError, phasor, window, wrap
+from .quadrature import WaveformError, check_covers, phasor, window, wrap
 
 FLOOR           = 1e-6          # of the largest harmonic, under which a harmonic counts as absent
 
@@ -55,10 +55,9 @@ def peak(waveforms, name, start, stop):
 
 def covered(waveforms, start, stop):
     """The indices of the samples from start to stop, which the data must cover."""
-    step = max(later - earlier for earlier, later in zip(waveforms.time, waveforms.time[1:]))
-    if stop <= start or waveforms.time[0] > start + step / 2 or waveforms.time[-1] < stop - step / 2:
-        raise WaveformError(f"the waveform runs from {waveforms.time[0]:g} to {waveforms.time[-1]:g} s, "
-                            f"short of the window {start:g} to {stop:g} s")
+    if stop <= start:
+        raise WaveformError(f"no window from {start:g} to {stop:g} s")
+    check_covers(waveforms, start, stop)
     inside = [index for index, moment in enumerate(waveforms.time) if start <= moment <= stop]
     if len(inside) < 2:
         raise WaveformError(f"fewer than two samples from {start:g} to {stop:g} s")

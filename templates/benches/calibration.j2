@@ -6,6 +6,13 @@
    code in cal_code: +1 where the window lies at higher codes, -1 at lower, 0
    where it cannot tell. An even run ends on its upper middle code, which a lock
    detector can find without any spectral figure. #}
+{% macro apply_code(bits) %}
+{% for bit in range(bits) %}
+  let cal_volts = cal_vdd * (floor(cal_code / {{ 2 ** bit }}) - 2 * floor(cal_code / {{ 2 ** (bit + 1) }}))
+  alter vb{{ bit }} dc = $&cal_volts
+{% endfor %}
+{% endmacro %}
+
 {% macro lock_test(limit, crossings, periods, record) %}
 * The output's phase against three times the input's, at the output's first
 * rising crossing after each rising crossing of the input, which lie at whole

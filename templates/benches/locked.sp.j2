@@ -1,6 +1,6 @@
 * locked: the tripler injected at fin, calibrated to its band, then watched
 * rendered from templates/benches/locked.sp.j2 by blocks/tripler/benches.py
-{% from "benches/calibration.j2" import search, step_test %}
+{% from "benches/calibration.j2" import apply_code, search, step_test %}
 
 .param fin={{ fin }} vinj={{ vinj }}
 
@@ -29,11 +29,7 @@ Ikick   0     loip  pulse(0 {{ kick_a }} {{ kick_at }} 5p 5p 10p 1)
 
 {% set probe %}
 * Step: apply the code, settle {{ settle }} s, then test the lock over {{ watch }} s
-{% for bit in range(bits) %}
-  let cal_volts = cal_vdd * (floor(cal_code / {{ 2 ** bit }}) - 2 * floor(cal_code / {{ 2 ** (bit + 1) }}))
-  alter vb{{ bit }} dc = $&cal_volts
-{% endfor %}
-  let cal_start = cal_now + {{ settle }}
+{{ apply_code(bits) }}  let cal_start = cal_now + {{ settle }}
   let cal_now = cal_start + {{ watch }}
   stop when time = $&cal_now
   if cal_steps eq 0
@@ -57,11 +53,7 @@ echo "fin = $&cal_fin" >> {{ record }}
 if cal_band ge 0
 * Measurement: the band, a settle of {{ final_settle }} s, and the watch of {{ final_watch }} s
   let cal_code = cal_band
-{% for bit in range(bits) %}
-  let cal_volts = cal_vdd * (floor(cal_code / {{ 2 ** bit }}) - 2 * floor(cal_code / {{ 2 ** (bit + 1) }}))
-  alter vb{{ bit }} dc = $&cal_volts
-{% endfor %}
-  let cal_start = cal_now + {{ final_settle }}
+{{ apply_code(bits) }}  let cal_start = cal_now + {{ final_settle }}
   let cal_now = cal_start + {{ final_watch }}
   stop when time = $&cal_now
   resume

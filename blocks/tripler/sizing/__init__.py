@@ -2,6 +2,7 @@
 # __init__.py              Tripler sizing study on the kit's models
 # -----------------------------------------------------------------------------
 
+import tomllib
 from pathlib import Path
 
 from gaitrip import kitsim
@@ -13,3 +14,8 @@ LIMITS     = Path(__file__).resolve().parents[3] / "signoff" / "tripler.limits.t
 
 class SizingError(RuntimeError):
     pass
+
+
+def specification():
+    """{name: row} of the locked specification's rows."""
+    return {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}

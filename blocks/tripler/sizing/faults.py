@@ -3,14 +3,13 @@
 # -----------------------------------------------------------------------------
 
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from gaitrip.primitives.guard_ring import snap
 
 from ..design import DESIGN, UNIT_CURRENT
-from . import LIMITS, SizingError, locked
+from . import SizingError, locked, specification
 
 CORNERS         = ("tt", "slow", "fast")
 LONG            = 1.3           # the ppf_resistor fault's length over the drawn length
@@ -18,7 +17,7 @@ SPREAD          = (-1, 0, 1)    # codes around the clean band, where the fault's
 
 def row_limit(name):
     """("min" or "max", limit) of a binding row of the locked specification."""
-    row = next(row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == name)
+    row = specification()[name]
     side = "min" if "min" in row else "max"
     return side, float(row[side])
 

@@ -7,7 +7,6 @@ import csv
 import math
 import pickle
 import sys
-import tomllib
 from pathlib import Path
 
 from gaitrip import inductor, kitsim
@@ -16,7 +15,7 @@ from gaitrip.templates import simple_table
 
 from .. import limiter, render
 from ..design import CARRIER, LOAD_FARAD, LOAD_OHM, UNIT_CURRENT
-from . import CONDITIONS, LIMITS, SIGNED_OFF, SizingError, faults, locked, networks, resonance
+from . import CONDITIONS, SIGNED_OFF, SizingError, faults, locked, networks, resonance, specification
 from .figures import (CURRENT_LIMIT, HARMONIC, LOAD_TOLERANCE, LOCK_K, LOCK_ROW, greatest, least, load_check, lock,
                       node_capacitance, phase_noise_penalty)
 from .freerun import LEAD_TOLERANCE
@@ -217,8 +216,7 @@ def resonance_statements(study):
 
 def fault_statements(study):
     expected = study.faults.values()
-    return {"faults_caught": listing(f"{item.fault} at {item.condition}" for item in expected if item.caught()),
-            "faults_missed": listing(f"{item.fault} at {item.condition}" for item in expected if not item.caught()),
+    return {"faults_missed": listing(f"{item.fault} at {item.condition}" for item in expected if not item.caught()),
             "fault_long": f"{faults.LONG:g}", "fault_corners": listing(faults.CORNERS)}
 
 
@@ -264,11 +262,11 @@ def crossing_values(path):
 
 def crossing_misses(values):
     """Every (condition, row, value, limit text) outside its row's limit, by the locked specification."""
-    specification = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    rows_of = specification()
     misses = []
     for condition, rows in values.items():
         for name in CROSSING_ROWS:
-            row = specification[name]
+            row = rows_of[name]
             if row.get("stretch"):
                 continue
             if name not in rows:

@@ -160,14 +160,3 @@ def self_resonances(folder, condition, includes, design=DESIGN, sweep=SWEEP):
     except kitsim.KitError as error:
         raise SizingError(f"spiral self-resonance run at {condition}: {error}") from error
     return resonances_of(name, sweeps)
-
-
-# -----------------------------------------------------------------------------
-# Table
-# -----------------------------------------------------------------------------
-
-HEAD = ("Spiral", "Driven", "Self-resonance (GHz)", "Ratio to 30 GHz")
-
-
-def rows(found):
-    return [(item.name, item.drive, f"{item.frequency / 1e9:.2f}", f"{item.ratio:.2f}") for item in found.spirals]

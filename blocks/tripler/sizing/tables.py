@@ -414,7 +414,7 @@ def faults_table(study):
 def resonance_table(study):
     scales = sorted(study.resonances)
     rows = []
-    for index, label in enumerate(resonance.SPIRALS):
+    for index in range(len(resonance.SPIRALS)):
         first = study.resonances[scales[0]].spirals[index]
         rows.append((first.name, first.drive,
                      *(f"{study.resonances[scale].spirals[index].frequency / 1e9:.2f}" for scale in scales)))
