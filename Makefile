@@ -96,16 +96,22 @@ doc:
 	$(PYTHON) -m gaitrip.inductor --table doc/spiral_table.rst
 
 # Outside CI: the tripler's benches at the four crossings, then the sizing
-# report, which takes the locked figures of the crossings
-CROSSED := $(BUILD)/signoff/tripler-crossings.sim.locked/spec/values.csv
+# report, which takes the locked, lock and pm figures of the crossings
+CROSSED     := $(BUILD)/signoff/tripler-crossings.sim.locked/spec/values.csv
+LOCK_VALUES := $(BUILD)/signoff/tripler-crossings.sim.lock/spec/values.csv
+PM_VALUES   := $(BUILD)/signoff/tripler-crossings.sim.pm/spec/values.csv
 
 crossings: models tripler benches
 	signoff sim signoff/tripler_crossings.toml freerun
 	signoff sim signoff/tripler_crossings.toml locked --samples 0
+	signoff sim signoff/tripler_crossings.toml lock --samples 0
+	signoff sim signoff/tripler_crossings.toml pm --samples 0
 
 sizing: models
 	$(PYTHON) -m blocks.tripler.sizing --folder $(BUILD)/work/sizing --report doc/sizing.rst --jobs $(JOBS) \
-	    $(if $(wildcard $(CROSSED)),--crossings $(CROSSED))
+	    $(if $(wildcard $(CROSSED)),--crossings $(CROSSED)) \
+	    $(if $(wildcard $(LOCK_VALUES)),--lock $(LOCK_VALUES)) \
+	    $(if $(wildcard $(PM_VALUES)),--pm $(PM_VALUES))
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -114,6 +114,20 @@ def test_line_cut_short_or_empty_fails(tmp_path, line):
         crossing_values(path)
 
 
+def test_second_value_at_one_condition_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(f"{HEADER}\nswing,slow_cold fin=1e10 vinj=0.3,280.0,mV,schematic\n"
+                    f"swing,{where('slow_cold')},361.5,mV,schematic\n")
+    with pytest.raises(SizingError, match="given twice"):
+        crossing_values(path)
+
+
+def test_same_value_twice_is_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(f"{HEADER}\n" + f"swing,{where('slow_cold')},361.5,mV,schematic\n" * 2)
+    assert crossing_values(path) == {"slow_cold": {"swing": 361.5}}
+
+
 @pytest.mark.parametrize("case", ["empty.csv", "header_only.csv", "other_rows.csv"])
 def test_file_without_a_locked_row_fails(case):
     with pytest.raises(SizingError, match="no value of the locked rows"):

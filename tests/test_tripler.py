@@ -231,3 +231,47 @@ def test_locked_deck_probes_every_hbt_and_bounds_its_run():
     for bit in range(DESIGN.bank_bits):
         assert re.search(rf"(?m)^Vb{bit}\s+b{bit}\s+0\s+0$", deck)
         assert f"alter vb{bit} dc = $&cal_volts" in deck
+
+
+# -----------------------------------------------------------------------------
+# Lock and pm bench decks
+# -----------------------------------------------------------------------------
+
+def test_lock_deck_bounds_its_search_and_fits_its_counts():
+    values, deck = benches.LOCK, benches.lock()
+    reach = values["fin"] * (1 - values["sweep_steps"] * values["sweep_step"])
+
+    # Input and output crossings of each test fit its watch down to the sweep's reach
+    assert (values["sweep_crossings"] + 1 / 3) / reach < values["watch"]
+    assert (values["sweep_periods"] + 1) / (3 * reach) < values["watch"]
+    assert (values["full_crossings"] + 1 / 3) / reach < values["full_watch"]
+    assert (values["full_periods"] + 1) / (3 * reach) < values["full_watch"]
+
+    # Fixed counts, and a run long enough for all of them
+    assert f"while edge_k le {values['sweep_steps']}" in deck
+    assert deck.count(f"edge_tests lt {values['full_tests']}") == 4
+    longest = float(re.search(r"(?m)^\s*tran 0\.5p (\S+) 0 0\.5p$", deck)[1])
+    full = values["full_settle"] + values["full_watch"]
+    assert longest > (values["steps"] * 4e-9 + full
+                      + 2 * (values["settle"] * (1 + values["sweep_steps"]) + values["sweep_steps"] * 2 * values["watch"]
+                             + values["full_tests"] * full))
+
+    # Both inputs move together, with their phase held, on the grid that six digits carry
+    assert deck.count("alter @vinp[sin] = [ 0 $&cal_plus $&cal_fin 0 0 $&cal_phase ]") == \
+        deck.count("alter @vinn[sin] = [ 0 $&cal_minus $&cal_fin 0 0 $&cal_phase ]") > 0
+    assert values["grid"] >= values["fin"] / 1e5
+    assert values["resolution_hz"] == pytest.approx(5e6)
+
+
+def test_pm_deck_modulates_both_inputs_and_records_its_depth():
+    deck = benches.pm()
+
+    for pin, sign in (("inp", ""), ("inn", "-")):
+        assert re.search(rf"(?m)^B{pin}\s+{pin}\s+0\s+v = \{{{sign}vinj / 2\}} \* sin\(2 \* pi \* \{{fin\}} \* time "
+                         rf"\+ 0\.05 \* sin\(2 \* pi \* 50000000\.0 \* time\)\)$", deck)
+    assert 'echo "modulation = 50000000.0" >> calibration.txt' in deck
+    assert 'echo "depth = 0.05" >> calibration.txt' in deck
+    assert re.search(r"(?m)^\s*wrdata pm\.txt vi vq vin$", deck)
+
+    # One whole modulation period watched
+    assert benches.PM["final_watch"] * benches.PM["modulation"] == pytest.approx(1)

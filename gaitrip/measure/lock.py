@@ -2,13 +2,21 @@
 # lock.py                  Phase-drift lock test of an injection-locked output
 # -----------------------------------------------------------------------------
 
+import argparse
+import bisect
 import cmath
 import math
+import re
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
-from .quadrature import WaveformError, phasor
+from .quadrature import WaveformError, Waveforms, phasor, read_table
 
 DRIFT_LIMIT     = 0.1           # rad over the watch
+RESOLUTION      = 0.0005        # of the carrier, between the last locked and the first unlocked step of an edge
+ORDER           = 3             # output over input frequency
+SLICE_PERIODS   = 2             # input periods in each slice of the lock test
 SHARE_LIMIT     = 0.7           # least amplitude at order times the input over half the peak-to-peak, per slice
 FLOOR           = 1e-6          # of the slice's peak-to-peak, under which the output counts as absent
 
@@ -85,3 +93,181 @@ def drift(time, output, source, frequency, order, start, stop, periods=2, limit=
         phases.append(cmath.phase(out) - order * cmath.phase(into))
         shares.append(abs(out) / (span / 2))
     return Drift(tuple(unwrap(phases)), tuple(shares), limit)
+
+
+# -----------------------------------------------------------------------------
+# Edges of the lock bench
+# -----------------------------------------------------------------------------
+
+NUMBER          = r"([-+0-9.eE]+)"
+FULL            = re.compile(rf"^full = {NUMBER} side = (-?[01]) start = {NUMBER} stop = {NUMBER} locked = {NUMBER}$")
+PAIRS           = re.compile(r"(\w+) = (\S+)")
+NOTES           = ("calibration from", "watched again", "no count of", "no unlocked step")
+
+
+@dataclass(frozen=True)
+class Test:
+    """One full test of the search: the input frequency, its side of the carrier and its watch."""
+
+    frequency: float            # Hz, input
+    side: int                   # -1 low, +1 high, 0 the carrier
+    start: float
+    stop: float
+    locked_in_deck: bool
+
+
+@dataclass(frozen=True)
+class Search:
+    band: int
+    carrier: float              # Hz, input
+    tests: tuple
+    simulated: float = math.nan
+
+
+def value(text, path, name):
+    try:
+        found = float(text)
+    except ValueError:
+        raise WaveformError(f"{path}: {name} = {text} is not a number") from None
+    if not math.isfinite(found):
+        raise WaveformError(f"{path}: {name} is not finite")
+    return found
+
+
+def read_search(path):
+    """The band, the carrier and every full test that the lock bench's record holds."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise WaveformError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from error
+    pairs, tests = {}, []
+    for number, line in enumerate(lines, start=1):
+        line = line.strip()
+        if not line or line.startswith(NOTES):
+            continue
+        if line.startswith("full ="):
+            found = FULL.match(line)
+            if not found:
+                raise WaveformError(f"{path}:{number}: a full test line that does not parse")
+            frequency, side, start, stop, locked = found.groups()
+            tests.append(Test(value(frequency, path, "full"), int(side), value(start, path, "start"),
+                              value(stop, path, "stop"), value(locked, path, "locked") == 1))
+            continue
+        found = PAIRS.findall(line)
+        if not found:
+            raise WaveformError(f"{path}:{number}: a line holds no name = value: {line[:60]}")
+        # Only the lines of the search itself carry the figures read below
+        if not line.startswith(("step =", "drift =", "sweep =", "edge side =")):
+            pairs.update(found)
+    for key in ("band", "fin"):
+        if key not in pairs:
+            raise WaveformError(f"{path} has no {key}")
+    band, carrier = value(pairs["band"], path, "band"), value(pairs["fin"], path, "fin")
+    if band != int(band) or band < -1 or carrier <= 0:
+        raise WaveformError(f"{path}: band {band:g} at {carrier:g} Hz")
+    if band >= 0 and not any(test.side == 0 for test in tests):
+        raise WaveformError(f"{path}: band {band:g} but no full test at the carrier")
+    if any(not 0 < test.start < test.stop for test in tests):
+        raise WaveformError(f"{path}: a full test has no watch")
+    simulated = value(pairs["simulated"], path, "simulated") if "simulated" in pairs else math.nan
+    return Search(int(band), carrier, tuple(tests), simulated)
+
+
+def bounds(time, start, stop):
+    """Slice indices of the samples from start to stop and one more beyond each end."""
+    return max(bisect.bisect_right(time, start) - 1, 0), min(bisect.bisect_left(time, stop) + 1, len(time))
+
+
+def cut(waves, start, stop):
+    """The samples of one watch, for a fast lock test."""
+    first, last = bounds(waves.time, start, stop)
+    return Waveforms(waves.time[first:last], {name: values[first:last] for name, values in waves.signals.items()})
+
+
+def judge(test, waves):
+    """Locked where I and Q both pass the drift test over the test's watch."""
+    # The record's times carry six digits, so a stop within half a step past the last sample is that sample
+    stop = test.stop
+    if 0 < stop - waves.time[-1] <= (waves.time[-1] - waves.time[-2]) / 2:
+        stop = waves.time[-1]
+    part = cut(waves, test.start, stop)
+    return all(drift(part.time, part.signals[name], part.signals["vin"], test.frequency, ORDER, test.start, stop,
+                     SLICE_PERIODS).locked for name in ("vi", "vq"))
+
+
+def edge(search, verdicts, side, resolution=RESOLUTION):
+    """Input frequency of the last locked full test on one side, with an unlocked one within the resolution."""
+    offsets = sorted((abs(test.frequency - search.carrier), locked) for test, locked in verdicts
+                     if test.side in (0, side))
+    unlocked = [offset for offset, locked in offsets if not locked]
+    if not unlocked:
+        raise WaveformError(f"no full test on side {side:+d} is unlocked, so the edge is not bracketed")
+    outside = unlocked[0]
+    beyond = [offset for offset, locked in offsets if locked and offset > outside]
+    if beyond:
+        raise WaveformError(f"side {side:+d} locks {beyond[0]:g} Hz from the carrier, past an unlocked test at "
+                            f"{outside:g} Hz")
+    inside = max((offset for offset, locked in offsets if locked and offset < outside), default=None)
+    if inside is None:
+        raise WaveformError(f"no full test locks on side {side:+d}")
+    if outside - inside > resolution * search.carrier * (1 + 1e-6):
+        raise WaveformError(f"the edge on side {side:+d} lies between {inside:g} and {outside:g} Hz from the "
+                            f"carrier, wider than the resolution")
+    return search.carrier + side * inside
+
+
+def figures(search, waves, resolution=RESOLUTION):
+    """{name: value} to print. Where no band or no lock at the carrier is found the range is 0 and no edge is given.
+
+    A full test counts as locked only where both the deck's test (the phase at
+    every input period) and the slice test here pass. Near an edge the ring
+    can still ring at a few hundred MHz after its settle, which the two tests
+    weigh differently, and the stricter verdict keeps the edge on the locked side.
+    """
+    if search.band < 0:
+        return {"band": -1, "range_pct": 0.0}
+    slices = [judge(test, waves) for test in search.tests]
+    verdicts = [(test, locked and test.locked_in_deck) for test, locked in zip(search.tests, slices)]
+    carrier = [locked for test, locked in verdicts if test.side == 0]
+    found = {"band": search.band, "tests": len(search.tests)}
+    if math.isfinite(search.simulated):
+        found["simulated_ns"] = search.simulated * 1e9
+    if not all(carrier):
+        return {**found, "range_pct": 0.0}
+    low, high = (ORDER * edge(search, verdicts, side, resolution) for side in (-1, 1))
+    disagree = sum(locked != test.locked_in_deck for test, locked in zip(search.tests, slices))
+    return {**found, "range_pct": 200 * (high - low) / (high + low), "f_low_ghz": low / 1e9,
+            "f_high_ghz": high / 1e9, "deck_disagrees": disagree}
+
+
+def measure(search_path, waves_path, resolution=RESOLUTION):
+    search = read_search(search_path)
+    if search.band < 0:
+        return figures(search, None, resolution)
+    waves = read_table(waves_path)
+    for name in ("vi", "vq", "vin"):
+        if name not in waves.signals:
+            raise WaveformError(f"{waves_path} has no column {name}")
+    return figures(search, waves, resolution)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gaitrip.measure.lock",
+                                     description="Print the lock window of a lock bench from its search record "
+                                                 "and the waveforms of its full tests")
+    parser.add_argument("record", type=Path)
+    parser.add_argument("waves", type=Path)
+    arguments = parser.parse_args(argv)
+    try:
+        found = measure(arguments.record, arguments.waves)
+    except WaveformError as error:
+        print(f"lock: {error}", file=sys.stderr)
+        return 1
+    for name, number in found.items():
+        print(f"{name} = {number:.6g}" if isinstance(number, float) else f"{name} = {number}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

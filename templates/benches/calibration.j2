@@ -13,21 +13,34 @@
 {% endfor %}
 {% endmacro %}
 
-{% macro lock_test(limit, crossings, periods, record) %}
+{% macro lock_test(limit, crossings, periods, record, origin=none) %}
 * The output's phase against three times the input's, at the output's first
 * rising crossing after each rising crossing of the input, which lie at whole
-* input periods. The frequency over the watch gives the sign of the drift.
+* input periods{% if origin %} from {{ origin }}{% endif %}. The frequency over the watch gives the sign of the drift.
   let cal_locked = 1
   let cal_dir = 0
   let cal_drift = 1e9
   let cal_alive = 0
+{% if origin %}
+  let cal_k = ceil((cal_start - {{ origin }}) * cal_fin - 1e-6)
+{% else %}
   let cal_k = ceil(cal_start * cal_fin - 1e-6)
+{% endif %}
   let cal_j = 0
   while cal_j lt {{ crossings }}
+{% if origin %}
+    let cal_input = {{ origin }} + (cal_k + cal_j) / cal_fin
+{% else %}
     let cal_input = (cal_k + cal_j) / cal_fin
+{% endif %}
     let cal_t = -1
     meas tran cal_t when vi=0 rise=1 td=$&cal_input
+{% if origin %}
+* td carries six digits, so the crossing found may lie a little before the input's
+    if cal_t lt cal_input - 1e-12
+{% else %}
     if cal_t lt cal_input
+{% endif %}
       let cal_locked = 0
       break
     end
@@ -75,9 +88,9 @@
   end
 {% endmacro %}
 
-{% macro step_test(limit, crossings, periods, rewatch, watch, record, output) %}
+{% macro step_test(limit, crossings, periods, rewatch, watch, record, output, origin=none) %}
   let vi = {{ output }}
-{{ lock_test(limit, crossings, periods, record) }}
+{{ lock_test(limit, crossings, periods, record, origin) }}
 * A ring still pulling in reads the wrong way, so one more watch decides
   if (cal_locked eq 0) & (cal_drift lt {{ rewatch }})
     let cal_start = cal_now
@@ -86,7 +99,7 @@
     resume
     let vi = {{ output }}
     echo "watched again" >> {{ record }}
-{{ lock_test(limit, crossings, periods, record) }}
+{{ lock_test(limit, crossings, periods, record, origin) }}
   end
 {% endmacro %}
 

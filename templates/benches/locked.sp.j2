@@ -1,4 +1,4 @@
-* locked: the tripler injected at fin, calibrated to its band, then watched
+* {{ title }}
 * rendered from templates/benches/locked.sp.j2 by blocks/tripler/benches.py
 {% from "benches/calibration.j2" import apply_code, search, step_test %}
 
@@ -10,8 +10,14 @@
 Vdd     vdd   0     {vdd}
 Vss     vss   0     0
 Ibias   0     ibias {{ reference_a }}
+{% if modulation %}
+* Phase modulated by {{ depth }} rad at {{ modulation }} Hz from the start
+Binp    inp   0     v = {vinj / 2} * sin(2 * pi * {fin} * time + {{ depth }} * sin(2 * pi * {{ modulation }} * time))
+Binn    inn   0     v = {-vinj / 2} * sin(2 * pi * {fin} * time + {{ depth }} * sin(2 * pi * {{ modulation }} * time))
+{% else %}
 Vinp    inp   0     sin(0 {vinj / 2} {fin} 0)
 Vinn    inn   0     sin(0 {-vinj / 2} {fin} 0)
+{% endif %}
 {% for bit in range(bits) %}
 Vb{{ bit }}     b{{ bit }}    0     0
 {% endfor %}
@@ -44,12 +50,20 @@ Ikick   0     loip  pulse(0 {{ kick_a }} {{ kick_at }} 5p 5p 10p 1)
 set wr_vecnames
 set wr_singlescale
 save {{ saved | join(" ") }}
+{% if modulation %}
+let cal_fin = {{ fin }}
+{% else %}
 let cal_parts = @vinp[sin]
 let cal_fin = cal_parts[2]
+{% endif %}
 let cal_vdd = @vdd[dc]
 let cal_now = 0
 {{ search(probe, nominal, top, expected, jump, steps, record) }}
 echo "fin = $&cal_fin" >> {{ record }}
+{% if modulation %}
+echo "modulation = {{ modulation }}" >> {{ record }}
+echo "depth = {{ depth }}" >> {{ record }}
+{% endif %}
 if cal_band ge 0
 * Measurement: the band, a settle of {{ final_settle }} s, and the watch of {{ final_watch }} s
   let cal_code = cal_band

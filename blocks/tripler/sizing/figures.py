@@ -96,6 +96,7 @@ def node_capacitance(study, condition):
 @dataclass(frozen=True)
 class Lock:
     condition: str
+    code: int
     tank: Resonance
     swing_mvpk: float
     injected: float             # A, third harmonic into one node
@@ -118,16 +119,18 @@ class Lock:
         return lock_range(self.tank.quality, self.injected_trap, self.oscillation)
 
 
-def lock(study, condition):
-    """Formula lock range at the nominal code, or None where the ring does not run there."""
-    nominal = study.design.nominal_code
-    oscillation = study.freeruns[condition].at(nominal)
+def lock(study, condition, code=None):
+    """Formula lock range at a band code, the nominal one unless given, or None where the ring does not run there."""
+    code = study.design.nominal_code if code is None else code
+    oscillation = study.freeruns[condition].at(code)
     if not oscillation.usable:
         return None
+    if code not in study.tanks[condition]:
+        raise SizingError(f"the loaded tank was not run at code {code} at {condition}")
 
     # I3 is the pair's differential amplitude, so half of it enters each node
     run, trapped = study.limiters[condition], study.trapped[condition]
-    return Lock(condition, study.tanks[condition][nominal], oscillation.swing_mvpk,
+    return Lock(condition, code, study.tanks[condition][code], oscillation.swing_mvpk,
                 min(run.i.i3, run.q.i3) / 2, min(trapped.i.i3, trapped.q.i3) / 2)
 
 

@@ -7,6 +7,7 @@ import csv
 import math
 import pickle
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from gaitrip import inductor, kitsim
@@ -14,7 +15,7 @@ from gaitrip.measure import lock as lock_test
 from gaitrip.templates import simple_table
 
 from .. import limiter, render
-from ..design import CARRIER, LOAD_FARAD, LOAD_OHM, UNIT_CURRENT
+from ..design import CARRIER, DESIGN, LOAD_FARAD, LOAD_OHM, UNIT_CURRENT
 from . import CONDITIONS, SIGNED_OFF, SizingError, faults, locked, networks, resonance, specification
 from .figures import (CURRENT_LIMIT, HARMONIC, LOAD_TOLERANCE, LOCK_K, LOCK_ROW, greatest, least, load_check, lock,
                       node_capacitance, phase_noise_penalty)
@@ -233,39 +234,74 @@ def facts(study):
 
 
 # -----------------------------------------------------------------------------
-# Locked testbench at the crossings, from signoff's values
+# Testbenches at the crossings, from signoff's values
 # -----------------------------------------------------------------------------
 
 CROSSING_ROWS   = ("band", "in_lock", "swing", "iq_error", "reject_10g", "reject_20g", "core_current", "vce_peak")
+LOCK_ROWS       = ("lock_low_edge", "lock_high_edge", "lock_range")
+PM_ROWS         = ("pm_transfer",)
+BAND_FIGURE     = "lock.band"
+AGREEMENT       = (0.5, 2.0)    # lock testbench range over the formula's
 
 
-def crossing_values(path):
-    """{condition: {row: value}} of the plain runs (no mismatch sample) of a signoff values.csv."""
+def bench_values(path, names, bench):
+    """{condition: {row: value}} of the named rows in the plain runs (no mismatch sample) of a signoff values.csv."""
     found = {}
     try:
         with open(path, newline="") as file:
             for number, line in enumerate(csv.DictReader(file), start=2):
                 if None in line.values() or None in line:
                     raise ValueError(f"line {number} does not hold the header's fields")
-                if line["row"] not in CROSSING_ROWS or " sample " in line["where"] + " ":
+                if line["row"] not in names or " sample " in line["where"] + " ":
                     continue
                 condition, value = line["where"].split()[0], float(line["value"])
                 if not math.isfinite(value):
                     raise ValueError(f"line {number}: {line['row']} is {line['value']}")
-                found.setdefault(condition, {})[line["row"]] = value
+
+                # A sweep of vinj or fin, or a figure printed twice, gives one condition two values
+                rows = found.setdefault(condition, {})
+                if rows.get(line["row"], value) != value:
+                    raise ValueError(f"line {number}: {line['row']} at {condition} is given twice")
+                rows[line["row"]] = value
     except (OSError, KeyError, ValueError, IndexError, csv.Error) as error:
-        raise SizingError(f"cannot read the crossing values {path}: {error}") from error
+        raise SizingError(f"cannot read the {bench} values {path}: {error}") from error
     if not found:
-        raise SizingError(f"{path} holds no value of the locked rows")
+        raise SizingError(f"{path} holds no value of the {bench} rows")
     return found
 
 
-def crossing_misses(values):
-    """Every (condition, row, value, limit text) outside its row's limit, by the locked specification."""
+def crossing_values(path):
+    return bench_values(path, CROSSING_ROWS, "locked")
+
+
+def band_rows():
+    """Rows of the specification that carry the lock testbench's band, if any."""
+    return tuple(name for name, row in specification().items() if row.get("figure") == BAND_FIGURE)
+
+
+def lock_values(path):
+    """The lock testbench's rows by condition, with its band under "band" where the specification has a row for it."""
+    bands = band_rows()
+    found = bench_values(path, LOCK_ROWS + bands, "lock")
+    for rows in found.values():
+        for name in bands:
+            if name in rows:
+                rows["band"] = rows.pop(name)
+    return found
+
+
+def pm_values(path):
+    return bench_values(path, PM_ROWS, "pm")
+
+
+def row_misses(values, names, conditions=None):
+    """Every (condition, row, value, limit text) outside its row's limit, by the locked specification.
+    A condition named in conditions but absent from the values misses every row."""
     rows_of = specification()
     misses = []
-    for condition, rows in values.items():
-        for name in CROSSING_ROWS:
+    for condition in values if conditions is None else conditions:
+        rows = values.get(condition, {})
+        for name in names:
             row = rows_of[name]
             if row.get("stretch"):
                 continue
@@ -276,6 +312,14 @@ def crossing_misses(values):
             elif "max" in row and rows[name] > row["max"]:
                 misses.append((condition, name, rows[name], f"at most {row['max']:g}"))
     return misses
+
+
+def crossing_misses(values):
+    return row_misses(values, CROSSING_ROWS)
+
+
+def miss_listing(misses):
+    return listing(f"{name} at {condition} ({value:g} against {limit})" for condition, name, value, limit in misses)
 
 
 def crossing_statements(path):
@@ -290,8 +334,168 @@ def crossing_statements(path):
                           zip(CROSSING_ROWS, formats))) for condition in order]
     misses = crossing_misses({condition: values[condition] for condition in order})
     return {"crossings": simple_table(head, rows), "crossings_file": str(path),
-            "crossing_misses": listing(f"{name} at {condition} ({value:g} against {limit})"
-                                       for condition, name, value, limit in misses) or "none"}
+            "crossing_misses": miss_listing(misses) or "none"}
+
+
+# -----------------------------------------------------------------------------
+# Lock and pm testbenches
+# -----------------------------------------------------------------------------
+
+LOCK_COLUMNS    = (("band", "Band", "{:.0f}"), ("lock_low_edge", "Low edge (GHz)", "{:.3f}"),
+                   ("lock_high_edge", "High edge (GHz)", "{:.3f}"), ("lock_range", "Range (%)", "{:.2f}"))
+PM_COLUMNS      = (("pm_transfer", "PM transfer (dB)", "{:.2f}"),)
+
+
+def lock_pm_statements(lock_path, pm_path):
+    """The lock and pm testbenches at every condition, and every row that they miss."""
+    found = {"testbenches": "", "testbench_misses": "", "testbench_files": "", "bench_range_least": "",
+             "bench_range_least_pct": "", "bench_low_worst": "", "bench_low_worst_ghz": "", "bench_high_worst": "",
+             "bench_high_worst_ghz": ""}
+    if lock_path is None and pm_path is None:
+        return found
+    values = {condition: {} for condition in CONDITIONS}
+    columns, misses, files = [], [], []
+    for path, read, names, chosen in ((lock_path, lock_values, LOCK_ROWS, LOCK_COLUMNS),
+                                      (pm_path, pm_values, PM_ROWS, PM_COLUMNS)):
+        if path is None:
+            continue
+        given = read(path)
+        for condition in CONDITIONS:
+            values[condition].update(given.get(condition, {}))
+        columns += [column for column in chosen if column[0] != "band" or any("band" in rows for rows in
+                                                                              given.values())]
+        misses += row_misses(given, names, CONDITIONS)
+        files.append(f"``{path}``")
+
+    misses.sort(key=lambda miss: CONDITIONS.index(miss[0]))
+    table = [(condition, *(fmt.format(values[condition][name]) if name in values[condition] else "no value"
+                           for name, _, fmt in columns)) for condition in values]
+    found.update({"testbenches": simple_table(("Condition", *(title for _, title, _ in columns)), table),
+                  "testbench_misses": miss_listing(misses) or "none", "testbench_files": listing(files)})
+
+    ranges = {condition: rows["lock_range"] for condition, rows in values.items() if "lock_range" in rows}
+    lows = {condition: rows["lock_low_edge"] for condition, rows in values.items() if "lock_low_edge" in rows}
+    highs = {condition: rows["lock_high_edge"] for condition, rows in values.items() if "lock_high_edge" in rows}
+    if ranges:
+        found["bench_range_least"] = least(ranges)
+        found["bench_range_least_pct"] = f"{ranges[least(ranges)]:.2f}"
+    if lows:
+        found["bench_low_worst"] = greatest(lows)
+        found["bench_low_worst_ghz"] = f"{lows[greatest(lows)]:.3f}"
+    if highs:
+        found["bench_high_worst"] = least(highs)
+        found["bench_high_worst_ghz"] = f"{highs[least(highs)]:.3f}"
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Formula against the lock testbench
+# -----------------------------------------------------------------------------
+
+def band_code(value, condition, design=DESIGN):
+    if not (value == int(value) and 0 <= value <= design.top_code):
+        raise SizingError(f"the band {value:g} at {condition} is not a code of the bank (0 to {design.top_code})")
+    return int(value)
+
+
+def calibrated_bands(locks, crossings=None, design=DESIGN):
+    """{condition: band code} of the lock testbench, or of the locked one's calibration where the lock gives none."""
+    found = {}
+    for condition, rows in locks.items():
+        value = rows.get("band", (crossings or {}).get(condition, {}).get("band"))
+
+        # The lock post gives band -1 where its calibration found none, and the formula stays at the nominal code
+        if value is not None and value != -1:
+            found[condition] = band_code(value, condition, design)
+    return found
+
+
+def agreement(ratio):
+    low, high = AGREEMENT
+    return low <= ratio <= high
+
+
+@dataclass(frozen=True)
+class Agreement:
+    condition: str
+    code: int                   # band at which the formula is taken
+    measured: float             # %, lock.range_pct, nan where the testbench gave none
+    formula: float              # %, trap tail, nan where the ring does not run at the code
+    quality: float = math.nan   # Q_T of the loaded tank at the code
+
+    @property
+    def ratio(self):
+        return self.measured / self.formula
+
+    @property
+    def compared(self):
+        return math.isfinite(self.measured) and math.isfinite(self.formula)
+
+    @property
+    def agrees(self):
+        return self.compared and agreement(self.ratio)
+
+
+def agreements(study, locks, bands):
+    """The formula against the lock testbench at tt, slow and fast, and at every other condition with a value."""
+    found = []
+    for condition in CONDITIONS:
+        if condition not in SIGNED_OFF and condition not in locks:
+            continue
+        code = bands.get(condition, study.design.nominal_code)
+        formula = lock(study, condition, code)
+        found.append(Agreement(condition, code, locks.get(condition, {}).get("lock_range", math.nan),
+                               formula.range_trap * 100 if formula else math.nan,
+                               formula.tank.quality if formula else math.nan))
+    return found
+
+
+def worst_ratio(rows):
+    """The compared row whose ratio lies furthest from 1 either way, the first on a tie."""
+    compared = {index: abs(math.log(row.ratio)) if row.ratio > 0 else math.inf
+                for index, row in enumerate(rows) if row.compared}
+    return rows[greatest(compared)] if compared else None
+
+
+def agreement_lines(rows):
+    lines = []
+    for row in rows:
+        if row.compared:
+            verdict = "agrees" if row.agrees else "disagrees"
+            lines.append(f"Lock range ratio at {row.condition}: {row.ratio:.2f} ({row.measured:.2f} % on the "
+                         f"lock testbench, {row.formula:.2f} % by formula at code {row.code}), {verdict}")
+        else:
+            reason = "no testbench value" if not math.isfinite(row.measured) else f"no formula at code {row.code}"
+            lines.append(f"Lock range ratio at {row.condition}: not compared ({reason})")
+    return lines
+
+
+def agreement_statements(rows, path, locks=None, bands=None):
+    found = {"agreement": "", "agreement_file": "", "agree_at": "", "disagree_at": "", "not_compared": "",
+             "ratio_worst": "", "ratio_worst_at": "", "at_nominal": "", "borrowed_bands": "",
+             "agreement_low": f"{AGREEMENT[0]:g}", "agreement_high": f"{AGREEMENT[1]:g}"}
+    if path is None:
+        return found
+    locks, bands = locks or {}, bands or {}
+    head = ("Condition", "Band", "Q_T", "Formula (%)", "Testbench (%)", "Ratio", "Agrees")
+    table = [(row.condition, row.code, f"{row.quality:.2f}" if math.isfinite(row.quality) else "",
+              f"{row.formula:.2f}" if math.isfinite(row.formula) else "not run",
+              f"{row.measured:.2f}" if math.isfinite(row.measured) else "no value",
+              f"{row.ratio:.2f}" if row.compared else "", yes(row.agrees) if row.compared else "")
+             for row in rows]
+    found.update({"agreement": simple_table(head, table), "agreement_file": str(path),
+                  "agree_at": listing(row.condition for row in rows if row.agrees),
+                  "disagree_at": listing(f"{row.condition} ({row.ratio:.2f})" for row in rows
+                                         if row.compared and not row.agrees),
+                  "not_compared": listing(row.condition for row in rows if not row.compared),
+                  "at_nominal": listing(row.condition for row in rows
+                                        if math.isfinite(row.measured) and row.condition not in bands),
+                  "borrowed_bands": listing(condition for condition in bands
+                                            if "band" not in locks.get(condition, {}))})
+    worst = worst_ratio(rows)
+    if worst:
+        found["ratio_worst"], found["ratio_worst_at"] = f"{worst.ratio:.2f}", worst.condition
+    return found
 
 
 # -----------------------------------------------------------------------------
@@ -323,6 +527,8 @@ def main(argv=None):
     parser.add_argument("--report", type=Path, help="write the datasheet here")
     parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice processes")
     parser.add_argument("--crossings", type=Path, help="signoff's values.csv of the locked testbench at the crossings")
+    parser.add_argument("--lock", type=Path, help="signoff's values.csv of the lock testbench at the crossings")
+    parser.add_argument("--pm", type=Path, help="signoff's values.csv of the pm testbench at the crossings")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -330,7 +536,14 @@ def main(argv=None):
     try:
         # The datasheet names its commit, so fail before the runs rather than after
         commit = inductor.source_commit() if arguments.report else None
-        study = run_study(arguments.folder, arguments.jobs)
+
+        # Testbench values are read first for the same reason, and the lock bands add tank codes to the runs
+        crossed = crossing_values(arguments.crossings) if arguments.crossings else None
+        locks = lock_values(arguments.lock) if arguments.lock else {}
+        if arguments.pm:
+            pm_values(arguments.pm)
+        bands = calibrated_bands(locks, crossed)
+        study = run_study(arguments.folder, arguments.jobs, lock_bands=bands)
 
         # Kept with the runs, so that a failing table can be mended without running them again
         with open(arguments.folder / "study.pickle", "wb") as file:
@@ -338,6 +551,9 @@ def main(argv=None):
         found = tables(study)
         statements = facts(study)
         statements.update(crossing_statements(arguments.crossings))
+        statements.update(lock_pm_statements(arguments.lock, arguments.pm))
+        compared = agreements(study, locks, bands) if arguments.lock else []
+        statements.update(agreement_statements(compared, arguments.lock, locks, bands))
     except (SizingError, kitsim.KitError, limiter.LimiterError, RuntimeError, ValueError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
@@ -346,12 +562,15 @@ def main(argv=None):
         print(f"{title}\n\n{found[key]}\n")
     print(f"Phase-noise penalty of the x{HARMONIC} multiplier: {statements['penalty_db']} dB")
     print(f"Mixer load constants within {statements['tolerance_pct']} % of tt: {yes(statements['load_ok'])}")
+    for line in agreement_lines(compared):
+        print(line)
     print(f"Run time {study.seconds / 60:.1f} min with {arguments.jobs} ngspice processes")
 
     if arguments.report:
         command = f"{COMMAND} --folder {arguments.folder} --report {arguments.report} --jobs {arguments.jobs}"
-        if arguments.crossings:
-            command += f" --crossings {arguments.crossings}"
+        for option in ("crossings", "lock", "pm"):
+            if getattr(arguments, option):
+                command += f" --{option} {getattr(arguments, option)}"
         text = render("sizing.rst.j2", commit=commit, command=command, jobs=arguments.jobs,
                       design=design_table(study.design), tables=found, **statements)
         arguments.report.parent.mkdir(parents=True, exist_ok=True)

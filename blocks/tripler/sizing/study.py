@@ -112,11 +112,14 @@ def submit_limiters(pool, folder, ppf, design):
                         **limiter_keywords(design, drawn=True))
 
 
-def submit_conditions(pool, folder, ppf, includes, design):
+def submit_conditions(pool, folder, ppf, includes, design, lock_bands):
     for condition in CONDITIONS:
+        band = (lock_bands[condition],) if condition in lock_bands else ()
+        codes = tuple(dict.fromkeys(tank.tank_codes(design) + band))
         pool.submit(("limiter", condition), limiter.harmonics, folder / "limiter" / condition, ppf, condition,
                     **limiter_keywords(design))
-        pool.submit(("tank", condition), networks.run_tank, folder / "tank" / condition, condition, includes, design)
+        pool.submit(("tank", condition), networks.run_tank, folder / "tank" / condition, condition, includes, design,
+                    codes)
         pool.submit(("budget", condition), tank.run_budget, folder / "budget" / condition, condition, includes,
                     design)
         pool.submit(("port", condition), mixer_port.port, condition, folder / "mixer_port" / condition)
@@ -207,7 +210,8 @@ def collect(pool, found):
         found.samples[condition] = [pool.result(("sample", condition, seed)) for seed in range(1, SAMPLES + 1)]
 
 
-def run_study(folder, jobs, design=DESIGN):
+def run_study(folder, jobs, design=DESIGN, lock_bands=None):
+    """Every kit run of the report, with the loaded tank also at the lock testbench's band of each condition."""
     start = time.monotonic()
     folder = Path(folder)
     includes, bench = render(folder, design)
@@ -223,7 +227,7 @@ def run_study(folder, jobs, design=DESIGN):
                         bench.read_text(), includes, codes)
         submit_scans(pool, folder, includes, design)
         submit_limiters(pool, folder, ppf, design)
-        submit_conditions(pool, folder, ppf, includes, design)
+        submit_conditions(pool, folder, ppf, includes, design, lock_bands or {})
         found.freeruns = collect_freeruns(pool, folder, includes, codes)
         collect_scans(pool, folder, includes, found)
         bands = {condition: found.scans[condition].middle() for condition in faults.CORNERS}
