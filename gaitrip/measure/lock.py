@@ -2,7 +2,6 @@
 # lock.py                  Phase-drift lock test of an injection-locked output
 # -----------------------------------------------------------------------------
 
-import argparse
 import bisect
 import cmath
 import math
@@ -11,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .quadrature import WaveformError, Waveforms, phasor, read_table
+from .quadrature import WaveformError, Waveforms, phasor, post, read_table
 
 DRIFT_LIMIT     = 0.1           # rad over the watch
 RESOLUTION      = 0.0005        # of the carrier, between the last locked and the first unlocked step of an edge
@@ -253,20 +252,8 @@ def measure(search_path, waves_path, resolution=RESOLUTION):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gaitrip.measure.lock",
-                                     description="Print the lock window of a lock bench from its search record "
-                                                 "and the waveforms of its full tests")
-    parser.add_argument("record", type=Path)
-    parser.add_argument("waves", type=Path)
-    arguments = parser.parse_args(argv)
-    try:
-        found = measure(arguments.record, arguments.waves)
-    except WaveformError as error:
-        print(f"lock: {error}", file=sys.stderr)
-        return 1
-    for name, number in found.items():
-        print(f"{name} = {number:.6g}" if isinstance(number, float) else f"{name} = {number}")
-    return 0
+    return post("lock", "gaitrip.measure.lock",
+                "Print the lock window of a lock bench from its search record and the waveforms of its full tests", measure, argv)
 
 
 if __name__ == "__main__":

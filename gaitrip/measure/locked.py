@@ -5,7 +5,6 @@
 # Where the calibration found no band or the watch fails the lock test, only
 # in_lock = 0 is printed, so that no other row can pass on an unlocked ring.
 
-import argparse
 import math
 import re
 import sys
@@ -13,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import lock, spectrum
-from .quadrature import WaveformError, read_table
+from .quadrature import WaveformError, post, read_table
 
 ORDER           = 3             # output over input frequency
 SLICE_PERIODS   = 2             # input periods in each slice of the lock test
@@ -110,20 +109,8 @@ def measure(record_path, waves_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gaitrip.measure.locked",
-                                     description="Print the figures of a locked bench from its calibration "
-                                                 "record and the waveforms of its watch")
-    parser.add_argument("record", type=Path)
-    parser.add_argument("waves", type=Path)
-    arguments = parser.parse_args(argv)
-    try:
-        found = measure(arguments.record, arguments.waves)
-    except WaveformError as error:
-        print(f"locked: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return post("locked", "gaitrip.measure.locked",
+                "Print the figures of a locked bench from its calibration record and the waveforms of its watch", measure, argv)
 
 
 if __name__ == "__main__":

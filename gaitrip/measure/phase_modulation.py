@@ -5,7 +5,6 @@
 # Where the calibration found no band or the watch fails the lock test, only
 # in_lock = 0 is printed, as the locked post does.
 
-import argparse
 import cmath
 import math
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 
 from . import lock, locked
 from .locked import RecordError, read_record
-from .quadrature import WaveformError, check_covers, phasor, read_table
+from .quadrature import WaveformError, check_covers, phasor, post, read_table
 
 ORDER           = locked.ORDER
 LOCK_PERIODS    = locked.SLICE_PERIODS  # input periods in each slice of the lock test
@@ -153,20 +152,8 @@ def measure(record_path, waves_path):
 # -----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gaitrip.measure.phase_modulation",
-                                     description="Print the PM transfer of a locked bench from its calibration "
-                                                 "record and the waveforms of whole modulation periods")
-    parser.add_argument("record", type=Path)
-    parser.add_argument("waves", type=Path)
-    arguments = parser.parse_args(argv)
-    try:
-        found = measure(arguments.record, arguments.waves)
-    except WaveformError as error:
-        print(f"pm: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return post("pm", "gaitrip.measure.phase_modulation",
+                "Print the PM transfer of a locked bench from its calibration record and the waveforms of whole modulation periods", measure, argv)
 
 
 if __name__ == "__main__":

@@ -166,6 +166,25 @@ def phasor(time, values, frequency, start, stop):
     return 2 * total / (stop - start)
 
 
+def post(label, module, description, measure, argv=None):
+    """Command line of a bench's post script: a record and a waveform file in, "name = value" lines out.
+
+    A measurement that raises WaveformError prints nothing and exits 1.
+    """
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
+    parser.add_argument("record", type=Path)
+    parser.add_argument("waves", type=Path)
+    arguments = parser.parse_args(argv)
+    try:
+        found = measure(arguments.record, arguments.waves)
+    except WaveformError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
 def measure(waveforms, frequency, start, stop, i_name="vi", q_name="vq", reference="vin"):
     for name in (i_name, q_name, reference):
         if name not in waveforms.signals:

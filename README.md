@@ -54,7 +54,13 @@ The tripler exists as a schematic only, rendered by `blocks/tripler/netlist.py` 
 | LOIP, LOIN | I output, stage 1 tank |
 | LOQP, LOQN | Q output, stage 2 tank, leading I by 90° |
 
-The tripler's benches are `freerun` (every band code, no injection) and `locked`. The locked bench (`templates/benches/locked.sp.j2`) emulates the power-up calibration in the same transient: each step applies a band code, settles 2 ns and tests the lock over 1 ns, the search moves by the sign of the drift and ends on the middle code of the run of locked codes (the upper middle code for an even run), and the ring is then measured over a 9 ns watch after 5 ns of settling. Its post script, `gaitrip/measure/locked.py`, applies the lock test of the watch and prints only `in_lock = 0` where it fails.
+The tripler's benches are `freerun` (every band code, no injection), `locked`, `lock` and `pm`. The locked bench (`templates/benches/locked.sp.j2`) emulates the power-up calibration in the same transient: each step applies a band code, settles 2 ns and tests the lock over 1 ns, the search moves by the sign of the drift and ends on the middle code of the run of locked codes (the upper middle code for an even run), and the ring is then measured over a 9 ns watch after 5 ns of settling. Its post script, `gaitrip/measure/locked.py`, applies the lock test of the watch and prints only `in_lock = 0` where it fails.
+
+The lock bench (`templates/benches/lock.sp.j2`) runs the same calibration, tests the carrier in full (5 ns settle and a 9 ns watch, locked under 0.1 rad of drift), and then finds each edge in the same transient. The input frequency is moved with its phase held, on a 100 kHz grid. A sweep of 0.75 % steps with the calibration's short test brackets the edge, and full tests bisect it from the locked side to 0.05 % of the carrier, at most ten for each edge. Where every bisection step locks, the sweep's unlocked step is tested in full, and the sweep goes on where that step locks. Its post script, `gaitrip/measure/lock.py`, judges every full test again with the slice test of the locked bench. A test counts as locked only where both tests pass, and the edge printed is the last locked test with an unlocked one within 0.05 %. Where no band is found or the carrier does not lock, it prints `range_pct = 0` and no edge, and where the edge is not resolved it exits with an error.
+
+The pm bench is the locked bench on an input whose phase is modulated by 0.05 rad at 50 MHz from the start, watched over one modulation period (20 ns) after the calibration and a 5 ns settle. Its post script, `gaitrip/measure/phase_modulation.py`, demodulates the input and each output against ideal carriers over slices of one input period and prints the ratio of their deviations at 50 MHz as `transfer_db`, the one of I and Q further from 20 log10(3). It refuses a record whose input deviation is more than 10 % off the depth that the bench wrote.
+
+The planted lock-gate cases run the lock bench on an Adler-type phase model of the tripler (`blocks/tripler/adler.py`), which reads the band pins like the tripler and injects sin(3θ) of the input. Its window has the 6 % of the lock range row with one edge moved by 0.15 % of the centre, inward for the faults `lock_gate_low` and `lock_gate_high` and outward for the two cases of `tests/test_lock_gate.py`, which must read at least 6 %. The model raises its free-running frequency by the second-order pull of its 60 GHz term, ω_L²/(4ω), so that its edges are the ones asked for.
 
 The band bank (`gaitrip/primitives/band_bank.py`), the trap and the notch are schematics too. In the bank bit k holds 2^k cap_cmim units on one bottom plate, switched to VSS by sg13_lv_nmos units written with the kit device's own multiplier. The sizing figures are in `doc/sizing.rst`, which `make sizing` writes with the sizing study of `blocks/tripler/sizing/`.
 
