@@ -48,17 +48,17 @@ def read(path, names):
     return (lock_values if names == LOCK_ROWS else pm_values)(path)
 
 
-def with_band_row(monkeypatch):
+def without_band_row(monkeypatch):
     rows = report.specification()
-    rows["lock_band"] = {"name": "lock_band", "figure": "lock.band", "stretch": True}
-    monkeypatch.setattr(report, "specification", lambda: rows)
+    monkeypatch.setattr(report, "specification", lambda path=None: rows)
 
 
 # -----------------------------------------------------------------------------
 # Reading signoff's values
 # -----------------------------------------------------------------------------
 
-def test_lock_values_of_every_condition():
+def test_lock_values_of_every_condition(monkeypatch):
+    without_band_row(monkeypatch)
     found = lock_values(CASES / "lock_inside.csv")
 
     assert set(found) == set(CONDITIONS)
@@ -67,15 +67,15 @@ def test_lock_values_of_every_condition():
     assert found["passives_low"]["lock_range"] == 7.00562
 
 
-def test_band_is_read_only_with_its_row_in_the_specification(monkeypatch):
-    assert "band" not in lock_values(CASES / "lock_inside.csv")["tt"]
-
-    with_band_row(monkeypatch)
+def test_band_is_read_only_with_its_row_in_the_configuration(monkeypatch):
     found = lock_values(CASES / "lock_inside.csv")
     assert found["tt"]["band"] == 6.0
     assert found["fast"]["band"] == 11.0
     assert all("lock_band" not in rows for rows in found.values())
     assert row_misses(found, LOCK_ROWS, CONDITIONS) == []
+
+    without_band_row(monkeypatch)
+    assert "band" not in lock_values(CASES / "lock_inside.csv")["tt"]
 
 
 def test_pm_values_of_every_condition():
@@ -139,7 +139,8 @@ def test_missing_condition_misses_every_row():
     assert all(math.isnan(value) for _, _, value, _ in misses)
 
 
-def test_missing_condition_in_the_statements():
+def test_missing_condition_in_the_statements(monkeypatch):
+    without_band_row(monkeypatch)
     found = lock_pm_statements(CASES / "lock_without_slow.csv", CASES / "pm_inside.csv")
     row = next(line for line in found["testbenches"].splitlines() if line.startswith("slow "))
 
@@ -181,7 +182,8 @@ def test_statements_name_every_miss(tmp_path):
     assert found["testbench_files"] == f"``{lock}`` and ``{pm}``"
 
 
-def test_statements_of_a_clean_run():
+def test_statements_of_a_clean_run(monkeypatch):
+    without_band_row(monkeypatch)
     found = lock_pm_statements(CASES / "lock_inside.csv", CASES / "pm_inside.csv")
     lines = found["testbenches"].splitlines()
     rows = [line.split() for line in lines[3:-1]]
@@ -342,7 +344,6 @@ def test_bad_lock_file_fails_before_the_runs(tmp_path, monkeypatch, capsys):
 
 
 def test_bands_reach_the_runs(monkeypatch):
-    with_band_row(monkeypatch)
     given = {}
 
     def stop(folder, jobs, lock_bands=None):

@@ -16,7 +16,7 @@ from gaitrip.templates import simple_table
 
 from .. import limiter, render
 from ..design import CARRIER, DESIGN, LOAD_FARAD, LOAD_OHM, UNIT_CURRENT
-from . import CONDITIONS, SIGNED_OFF, SizingError, faults, locked, networks, resonance, specification
+from . import CONDITIONS, CROSSED, SIGNED_OFF, SizingError, faults, locked, networks, resonance, specification
 from .figures import (CURRENT_LIMIT, HARMONIC, LOAD_TOLERANCE, LOCK_K, LOCK_ROW, greatest, least, load_check, lock,
                       node_capacitance, phase_noise_penalty)
 from .freerun import LEAD_TOLERANCE
@@ -275,8 +275,9 @@ def crossing_values(path):
 
 
 def band_rows():
-    """Rows of the specification that carry the lock testbench's band, if any."""
-    return tuple(name for name, row in specification().items() if row.get("figure") == BAND_FIGURE)
+    """Rows of the specification or of the crossing configuration that carry the lock testbench's band."""
+    rows = {**specification(), **specification(CROSSED)}
+    return tuple(name for name, row in rows.items() if row.get("figure") == BAND_FIGURE)
 
 
 def lock_values(path):
