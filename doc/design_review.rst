@@ -40,7 +40,9 @@ review. The third part of step 4 added the locked testbench with its
 calibration and two faults. Section 1.8 gives its coverage, Section 5 the
 cases of the third review of the plan, and Section 6 the change of the
 coupling and limiter currents that the I/Q error over mismatch needed, with
-its review. The steps of the order of work ("gaitrip: 30 GHz
+its review. The fourth part of step 4 added the lock and pm testbenches, the
+planted lock-gate cases and the fault ``injection_shrunk``, and Section 1.9
+gives their coverage. The steps of the order of work ("gaitrip: 30 GHz
 Quadrature Injection-Locked Tripler on SG13G2", Section 11) are listed in the
 table below, and every finding names the step that adds its covering test.
 
@@ -103,7 +105,7 @@ The findings of the first review are listed in the table below.
      - high
      - With a 6 % Adler model a chirp reads a 5.9 % part as 6.4 to 7.9 %, and a 1.6 ns window sees a slip 0.1 % outside an edge in only 8 % of start phases.
      - The chirp only brackets each edge, which is then found by fixed-frequency bisection (5 ns settle, 9 ns watch, drift under 0.1 rad). The locked bench prints only in_lock = 0 when unlocked, and the binding row ``in_lock`` was added.
-     - Tests of the lock code on synthetic slipping waveforms. Row ``in_lock``. Four lock-gate cases 0.15 % inside and outside the 6 % limit at each edge (``acceptance:lock_gate``).
+     - Tests of the lock code on synthetic slipping waveforms. Row ``in_lock``. Four lock-gate cases 0.15 % inside and outside the 6 % limit at each edge (Section 1.9).
      - 4, 7
    * - R5
      - medium
@@ -115,7 +117,7 @@ The findings of the first review are listed in the table below.
      - medium
      - A ring with 0.465 mA of injected current locked over 6.15 %, against 3.64 % or 3.03 % by the formula depending on the I_osc taken (ratio 1.69 or 2.03).
      - I_osc is the in-phase fundamental of the tank current, Q_T comes from the AC admittance of the loaded node, and m ≤ 0.5. A ratio near 1.75 is expected, and one outside 2 is listed.
-     - Formula agreement against bench ``lock`` at tt (``study:formula_agreement``). The spiral model that Q_T is taken from is held equal to its subcircuit's AC impedance by ``tests/test_inductor.py`` (``test_subcircuit_matches_model``).
+     - Formula agreement against bench ``lock`` at every condition (Section 1.9). The spiral model that Q_T is taken from is held equal to its subcircuit's AC impedance by ``tests/test_inductor.py`` (``test_subcircuit_matches_model``).
      - 2, 4
    * - R7
      - medium
@@ -218,7 +220,7 @@ the table below.
      - medium
      - Shrinking the tail-fed limiter pair fourfold cuts I3 by only 6 to 13 %, and the calibration re-centres the window, so ``injection_shrunk`` is caught only at fast.
      - The fault shrinks the pair and its tail mirror output together. The sizing code predicts every fault at every corner, and ``ppf_resistor`` is expected as a listed miss.
-     - ``[[fault]] injection_shrunk`` must fail ``lock_range`` (``acceptance:injection_fault``).
+     - ``[[fault]] injection_shrunk`` must fail ``lock_range`` (Section 1.9).
      - 4, 6
    * - B5
      - medium
@@ -521,6 +523,70 @@ locked testbench bears on.
 * B5 is covered by the count of Section 5.1 below and the CI times of the
   closing note of this step.
 
+1.9 Lock and pm testbenches
+===========================
+
+The fourth part of step 4 added the lock testbench (``[[bench]] lock``), the
+pm testbench (``[[bench]] pm``), the Adler-type phase model of the tripler
+with the planted lock-gate cases, and the fault ``injection_shrunk``. The lock
+testbench calibrates the band as the locked one does, tests the carrier in
+full (5 ns settle, a 9 ns watch and 0.1 rad of drift), brackets each edge by a
+sweep of 0.75 % steps with the short test, and bisects it with full tests to
+0.05 % of the carrier. The input frequency is moved with its phase held. Its
+post (``gaitrip/measure/lock.py``) judges every full test again by slices of
+two input periods and counts a test as locked only where both tests pass.
+The figures below come from ``make crossings`` on the tree of commit f63cc7d,
+whose tt, slow and fast runs are those of the sign-off, and from the sizing
+datasheet rendered from them. The fault figures come from ``signoff sim
+signoff/tripler.toml lock --schematic`` in a copy of that tree with the
+fault's patch applied. The list gives the run or test that now covers each
+finding that these testbenches bear on.
+
+* R2 is covered by rows ``lock_low_edge`` and ``lock_high_edge``, met on the
+  schematic at tt, slow and fast and at the four crossings. The highest low
+  edge is 29.072 GHz (passives_low) and the lowest high edge 30.760 GHz
+  (passives_high), against 29.7 and 30.3 GHz. Row ``lock_range`` is met with
+  6.84, 7.86 and 7.17 % at tt, slow and fast and at least 6.50 % at the
+  crossings (passives_low).
+* R4 is covered by the four planted cases, run through the lock testbench and
+  its post. The two with an edge moved outward by 0.15 % of the centre read
+  6.144 % (low edge moved) and 6.137 % (high edge moved) in
+  ``tests/test_lock_gate.py``. The two moved inward read 5.807 % and 5.818 %
+  in the same runs and are the faults ``lock_gate_low`` and
+  ``lock_gate_high``, which must fail ``lock_range``. Every recovered edge lies
+  inside the model's own edge by 3 to 11 MHz at the output, within the
+  15 MHz of the bisection's resolution. The test also runs two windows with
+  one edge 0.1 % inside an edge row and the other 0.1 % outside it, both ways
+  round, and each edge row reads on its right side.
+  ``tests/test_lock_edges.py`` holds the post to synthetic searches: a slip
+  late in the outermost locked watch moves the edge in, a slip inside the
+  edge fails, a bracket 0.1 MHz past the resolution fails, and the test order
+  does not matter. The pm testbench's post is held to an analytic 3×
+  waveform (9.54 dB) and a 1× waveform (0 dB) in
+  ``tests/test_phase_modulation.py``.
+* R6 is covered by the formula agreement of the sizing datasheet (Section 4),
+  taken at the band that the calibration chose with the loaded tank run at
+  that code. The ratio of the testbench's range to the formula's is 1.14,
+  1.53 and 1.11 at tt, slow and fast and 1.18 to 1.42 at the crossings, all
+  within the factor of 2.
+* B4 is covered by ``[[fault]] injection_shrunk``, which keeps one of the
+  three limiter units per half and 14 of the 54 tail units. The lock range
+  was 1.55 % at tt and 1.60 % at fast, and at slow the calibrated band did not
+  lock at the carrier over the full watch, so the testbench gave a range of 0.
+  The sizing code gives no prediction of this fault yet, so the part of B4
+  that asks for one stays open.
+* C1 is covered by ``make crossings``, which runs the lock, locked and pm
+  testbenches at the four crossings with every binding row (sizing datasheet,
+  Sections 7.7 and 7.8). No row is missed there.
+
+The pm testbench reads a transfer of 9.46, 9.41 and 9.52 dB at tt, slow and
+fast and 9.41 to 9.49 dB at the crossings, against 9.04 to 10.04 dB. The loss
+under 9.54 dB (up to 0.13 dB at slow) is larger than the 0.05 dB that the plan
+expects at 50 MHz, and its cause was not looked into. Near
+an edge the ring was seen to ring for longer than the 5 ns settle (at slow,
+at 9.5125 GHz, 0.11 rad by the deck's test and 0.08 rad by the slices), so
+the two tests can differ there and the stricter one rules.
+
 ------------------------------------------
 2 Cases from the second review of the plan
 ------------------------------------------
@@ -547,11 +613,10 @@ When the case was written the tripler was not built, and nothing was
 simulated for it. The rule is carried into the plan of the crossing study. At every crossing
 the ``lock`` and ``locked`` benches run with their binding rows, not only
 ``freerun``, and the limiter's tail voltage at slow_cold is added to the
-headroom table of the sizing code. The case is open and is listed on the
-pending list under ``study:crossings``, whose reason now names the ``lock`` and
-``locked`` benches. The headroom entry is in the sizing
-code of step 4 (Section 1.6), and the crossing runs of the lock and locked
-benches come with those benches.
+headroom table of the sizing code. The headroom entry is in the sizing code
+of step 4 (Section 1.6), and ``make crossings`` runs the lock, locked and pm
+benches at every crossing (Section 1.9), where every binding row is met on
+the schematic.
 
 ------------------------------------
 3 Review of the sizing and schematic

@@ -75,7 +75,7 @@ Two commands do all of the set-up on a machine that has the tools of Section 3:
     make          # builds every layout, netlist and bench deck from source, then runs signoff on each configuration
     make test     # runs the project's own tests
 
-`make sizing` runs the sizing code of the tripler on the kit's models and rewrites `doc/sizing.rst` (several minutes; `JOBS=N` sets the parallel ngspice runs). `make crossings` runs the tripler's freerun and locked benches, without mismatch, at every operating condition through `signoff/tripler_crossings.toml`, and `make sizing` then puts the locked figures into its report. Neither runs in CI. `make check-guard` runs the project's guard-ring check on the built pair, `make check-coil` checks that every coil of the spirals is one path from LA to LB (the kit's LVS deck does not see an underpass without its vias), and `make check-spiral` runs the spiral bench on the project's extraction of the spiral at every corner (it stands in for a row that signoff cannot run, see Section 4). `make doc` writes the spiral's table of figures, `doc/spiral_table.rst`, from the model. Everything that is built goes under `build/`, with one run folder for each cell in `build/work/`. Nothing of the kit is copied into the repository. The npn13G2, sg13_lv_nmos, rppd and cap_cmim devices are written from the kit's KLayout PCells into `build/` and read into Magic with `gds readonly true`. The spiral's coil is drawn by the project's KLayout Python, because it needs the IND pin and text layers, and is read into Magic the same way. The kit has no inductor model, so `make models` renders the project's `inductor2` subcircuit into `build/models/`.
+`make sizing` runs the sizing code of the tripler on the kit's models and rewrites `doc/sizing.rst` (several minutes; `JOBS=N` sets the parallel ngspice runs). `make crossings` runs the tripler's freerun, locked, lock and pm benches, without mismatch, at every operating condition through `signoff/tripler_crossings.toml`, and `make sizing` then puts their figures into its report, with the ratio of each lock range to the formula's. Neither runs in CI. `make check-guard` runs the project's guard-ring check on the built pair, `make check-coil` checks that every coil of the spirals is one path from LA to LB (the kit's LVS deck does not see an underpass without its vias), and `make check-spiral` runs the spiral bench on the project's extraction of the spiral at every corner (it stands in for a row that signoff cannot run, see Section 4). `make doc` writes the spiral's table of figures, `doc/spiral_table.rst`, from the model. Everything that is built goes under `build/`, with one run folder for each cell in `build/work/`. Nothing of the kit is copied into the repository. The npn13G2, sg13_lv_nmos, rppd and cap_cmim devices are written from the kit's KLayout PCells into `build/` and read into Magic with `gds readonly true`. The spiral's coil is drawn by the project's KLayout Python, because it needs the IND pin and text layers, and is read into Magic the same way. The kit has no inductor model, so `make models` renders the project's `inductor2` subcircuit into `build/models/`.
 
 ## 3 Tools
 
