@@ -47,7 +47,8 @@ def number(pairs, key, path):
     return value
 
 
-def read_record(path):
+def read_pairs(path):
+    """Every name = value of a record, the calibration steps' own lines read over."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -60,6 +61,11 @@ def read_record(path):
             raise RecordError(f"{path}: a line holds no name = value: {line.strip()[:60]}")
         if not line.startswith(("step =", "drift =")):
             pairs.update(found)
+    return pairs
+
+
+def read_record(path):
+    pairs = read_pairs(path)
     band, steps = number(pairs, "band", path), number(pairs, "steps", path)
     if band != int(band) or steps != int(steps) or band < -1 or steps < 1:
         raise RecordError(f"{path}: band {band:g} after {steps:g} steps")

@@ -8,7 +8,6 @@
 import cmath
 import math
 import sys
-from pathlib import Path
 
 from . import lock, locked
 from .locked import RecordError, read_record
@@ -24,16 +23,8 @@ COLUMNS         = ("vi", "vq", "vin")
 
 
 def modulation(path):
-    """The record's modulation frequency (Hz) and depth (rad), read over the calibration steps as read_record does."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RecordError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from error
-    pairs = {}
-    for line in lines:
-        if not line.startswith(("step =", "drift =")):
-            pairs.update(locked.PAIR.findall(line))
+    """The record's modulation frequency (Hz) and depth (rad)."""
+    pairs = locked.read_pairs(path)
     rate, depth = (locked.number(pairs, key, path) for key in ("modulation", "depth"))
     if rate <= 0 or depth <= 0:
         raise RecordError(f"{path}: modulation = {rate:g} Hz and depth = {depth:g} rad must be positive")
