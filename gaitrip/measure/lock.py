@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# lock.py                  Phase-drift lock test of an injection-locked output
+# lock.py                  Lock test and lock-bench edges of a locked output
 # -----------------------------------------------------------------------------
 
 import bisect

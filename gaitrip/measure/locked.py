@@ -14,8 +14,8 @@ from pathlib import Path
 from . import lock, spectrum
 from .quadrature import WaveformError, post, read_table
 
-ORDER           = 3             # output over input frequency
-SLICE_PERIODS   = 2             # input periods in each slice of the lock test
+ORDER           = lock.ORDER
+SLICE_PERIODS   = lock.SLICE_PERIODS
 PAIR            = re.compile(r"(\w+) = (\S+)")
 NOTES           = ("calibration from", "watched again", "no count of")
 
