@@ -537,9 +537,8 @@ post (``gaitrip/measure/lock.py``) judges every full test again by slices of
 two input periods and counts a test as locked only where both tests pass.
 The figures below come from ``make crossings`` on the tree of commit f63cc7d,
 whose tt, slow and fast runs are those of the sign-off, and from the sizing
-datasheet rendered from them. The fault figures come from ``signoff sim
-signoff/tripler.toml lock --schematic`` in a copy of that tree with the
-fault's patch applied. The list gives the run or test that now covers each
+datasheet rendered from them. The fault figures come from the sign-off of
+``.ci/run`` on a clean clone of commit f63cc7d. The list gives the run or test that now covers each
 finding that these testbenches bear on.
 
 * R2 is covered by rows ``lock_low_edge`` and ``lock_high_edge``, met on the
@@ -571,8 +570,10 @@ finding that these testbenches bear on.
   within the factor of 2.
 * B4 is covered by ``[[fault]] injection_shrunk``, which keeps one of the
   three limiter units per half and 14 of the 54 tail units. The lock range
-  was 1.55 % at tt and 1.60 % at fast, and at slow the calibrated band did not
+  was 1.55 % at tt and 1.65 % at fast, and at slow the calibrated band did not
   lock at the carrier over the full watch, so the testbench gave a range of 0.
+  The faults ``lock_gate_low`` and ``lock_gate_high`` were caught in the same
+  run with 5.807 % and 5.818 %.
   The sizing code gives no prediction of this fault yet, so the part of B4
   that asks for one stays open.
 * C1 is covered by ``make crossings``, which runs the lock, locked and pm
