@@ -39,7 +39,7 @@ def netlist(window, design=DESIGN, carrier=CARRIER, drive=DRIVE, swing=SWING, st
 
     The injection 2 omega_L sin(3 theta) cos(phi) carries omega_L sin(3 theta - phi)
     and a line at twice the output, whose second-order pull moves the window
-    down by omega_L^2 / (4 omega); the free-running frequency is raised by as
+    down by omega_L^2 / (4 omega). The free-running frequency is raised by as
     much, so that the edges are those asked for.
     """
     if not 0 < window.low < window.high:
