@@ -65,18 +65,12 @@ def write(folder, tests, band=7, extra=(), columns=("vi", "vq", "vin")):
     return folder / "search.txt", folder / "lock.txt"
 
 
-def run(capsys, paths):
-    code = lock.main([str(path) for path in paths])
-    printed = capsys.readouterr()
-    figures = {}
-    for line in printed.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, printed
+def run(post_run, paths):
+    return post_run(lock.main, *paths)
 
 
-def failed(capsys, paths, message):
-    code, _, printed = run(capsys, paths)
+def failed(post_run, paths, message):
+    code, _, printed = run(post_run, paths)
     assert code == 1 and printed.out == ""
     assert printed.err.startswith("lock: ") and message in printed.err
 
@@ -89,8 +83,8 @@ def edges(high, low):
 # Edges
 # -----------------------------------------------------------------------------
 
-def test_edges_are_the_last_locked_tests(tmp_path, capsys):
-    code, figures, printed = run(capsys, write(tmp_path, plan()))
+def test_edges_are_the_last_locked_tests(tmp_path, post_run):
+    code, figures, printed = run(post_run, write(tmp_path, plan()))
     low, high = edges(215.6e6, 328.1e6)
 
     assert code == 0 and printed.err == ""
@@ -101,10 +95,10 @@ def test_edges_are_the_last_locked_tests(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("order", ["reversed", "sides_swapped"])
-def test_order_of_the_tests_does_not_matter(tmp_path, capsys, order):
+def test_order_of_the_tests_does_not_matter(tmp_path, post_run, order):
     tests = plan()
     tests = list(reversed(tests)) if order == "reversed" else tests[:1] + tests[7:] + tests[1:7]
-    _, figures, _ = run(capsys, write(tmp_path, tests))
+    _, figures, _ = run(post_run, write(tmp_path, tests))
     low, high = edges(215.6e6, 328.1e6)
 
     assert figures["f_low_ghz"] == pytest.approx(low, abs=1e-5)
@@ -112,62 +106,62 @@ def test_order_of_the_tests_does_not_matter(tmp_path, capsys, order):
 
 
 @pytest.mark.parametrize("high, low", [((100e6, 400e6), (105e6, 395e6)), ((400e6, 100e6), (395e6, 105e6))])
-def test_unequal_edges_in_both_orders(tmp_path, capsys, high, low):
+def test_unequal_edges_in_both_orders(tmp_path, post_run, high, low):
     """A window far off centre each way: the high edge near and the low far, then the reverse."""
     tests = plan(high=[(high[1] - 5e6, "locked"), (high[1], "unlocked")],
                  low=[(low[1] - 5e6, "locked"), (low[1], "unlocked")])
-    _, figures, _ = run(capsys, write(tmp_path, tests))
+    _, figures, _ = run(post_run, write(tmp_path, tests))
     expected_low, expected_high = edges(high[1] - 5e6, low[1] - 5e6)
 
     assert figures["f_low_ghz"] == pytest.approx(expected_low, abs=1e-5)
     assert figures["f_high_ghz"] == pytest.approx(expected_high, abs=1e-5)
 
 
-def test_late_slip_in_the_outermost_locked_test_moves_the_edge_in(tmp_path, capsys):
+def test_late_slip_in_the_outermost_locked_test_moves_the_edge_in(tmp_path, post_run):
     high = [(offset, "slip" if offset == 215.6e6 else verdict) for offset, verdict in HIGH]
-    _, figures, _ = run(capsys, write(tmp_path, plan(high=high)))
+    _, figures, _ = run(post_run, write(tmp_path, plan(high=high)))
 
     assert figures["f_high_ghz"] == pytest.approx(3 * (CARRIER + 212.5e6) / 1e9, abs=1e-5)
     assert figures["deck_disagrees"] == 1
 
 
-def test_deck_verdict_of_unlocked_counts_where_the_slices_pass(tmp_path, capsys):
+def test_deck_verdict_of_unlocked_counts_where_the_slices_pass(tmp_path, post_run):
     """The stricter of the two tests rules, this time the deck's: its unlocked step bounds the edge."""
     record, waves = write(tmp_path, plan())
     text = record.read_text().replace("full = 1.02156E+10 side = 1 start = 1.4E-08 stop = 1.5E-08 locked = 1",
                                       "full = 1.02156E+10 side = 1 start = 1.4E-08 stop = 1.5E-08 locked = 0")
     assert text != record.read_text()
     record.write_text(text)
-    _, figures, _ = run(capsys, (record, waves))
+    _, figures, _ = run(post_run, (record, waves))
 
     assert figures["f_high_ghz"] == pytest.approx(3 * (CARRIER + 212.5e6) / 1e9, abs=1e-5)
     assert figures["deck_disagrees"] == 1
 
 
-def test_late_slip_inside_the_edge_fails(tmp_path, capsys):
+def test_late_slip_inside_the_edge_fails(tmp_path, post_run):
     """A test that slips with a locked one beyond it is not a window, so no edge is given."""
     high = [(offset, "slip" if offset == 212.5e6 else verdict) for offset, verdict in HIGH]
-    failed(capsys, write(tmp_path, plan(high=high)), "past an unlocked test")
+    failed(post_run, write(tmp_path, plan(high=high)), "past an unlocked test")
 
 
 # The record carries six digits, so frequencies step by 100 kHz
 @pytest.mark.parametrize("gap, passes", [(RESOLUTION_HZ - 0.1e6, True), (RESOLUTION_HZ + 0.1e6, False)])
-def test_bracket_just_inside_and_past_the_resolution(tmp_path, capsys, gap, passes):
+def test_bracket_just_inside_and_past_the_resolution(tmp_path, post_run, gap, passes):
     tests = plan(high=[(200e6, "locked"), (200e6 + gap, "unlocked")])
-    code, figures, printed = run(capsys, write(tmp_path, tests))
+    code, figures, printed = run(post_run, write(tmp_path, tests))
     if passes:
         assert code == 0 and figures["f_high_ghz"] == pytest.approx(3 * (CARRIER + 200e6) / 1e9, abs=1e-5)
     else:
         assert code == 1 and printed.out == "" and "wider than the resolution" in printed.err
 
 
-def test_side_without_an_unlocked_test_fails(tmp_path, capsys):
-    failed(capsys, write(tmp_path, plan(low=[(300e6, "locked"), (325e6, "locked")])), "is not bracketed")
+def test_side_without_an_unlocked_test_fails(tmp_path, post_run):
+    failed(post_run, write(tmp_path, plan(low=[(300e6, "locked"), (325e6, "locked")])), "is not bracketed")
 
 
-def test_side_without_a_locked_test_beside_the_carrier(tmp_path, capsys):
+def test_side_without_a_locked_test_beside_the_carrier(tmp_path, post_run):
     """The carrier counts as the locked side, so a first unlocked test within the resolution still brackets."""
-    _, figures, _ = run(capsys, write(tmp_path, plan(high=[(4e6, "unlocked")])))
+    _, figures, _ = run(post_run, write(tmp_path, plan(high=[(4e6, "unlocked")])))
 
     assert figures["f_high_ghz"] == pytest.approx(3 * CARRIER / 1e9, abs=1e-5)
 
@@ -176,15 +170,15 @@ def test_side_without_a_locked_test_beside_the_carrier(tmp_path, capsys):
 # No window
 # -----------------------------------------------------------------------------
 
-def test_no_band_gives_no_range(tmp_path, capsys):
+def test_no_band_gives_no_range(tmp_path, post_run):
     record, _ = write(tmp_path, [], band=-1)
-    code, figures, printed = run(capsys, (record, tmp_path / "absent.txt"))
+    code, figures, printed = run(post_run, (record, tmp_path / "absent.txt"))
 
     assert code == 0 and figures == {"band": -1, "range_pct": 0}
 
 
-def test_carrier_not_locked_gives_no_range_and_no_edges(tmp_path, capsys):
-    code, figures, _ = run(capsys, write(tmp_path, plan(carrier="unlocked")))
+def test_carrier_not_locked_gives_no_range_and_no_edges(tmp_path, post_run):
+    code, figures, _ = run(post_run, write(tmp_path, plan(carrier="unlocked")))
 
     assert code == 0 and figures["range_pct"] == 0
     assert "f_low_ghz" not in figures and "f_high_ghz" not in figures
@@ -194,26 +188,26 @@ def test_carrier_not_locked_gives_no_range_and_no_edges(tmp_path, capsys):
 # Missing and garbled inputs
 # -----------------------------------------------------------------------------
 
-def test_missing_waves_fail(tmp_path, capsys):
+def test_missing_waves_fail(tmp_path, post_run):
     record, waves = write(tmp_path, plan())
     waves.unlink()
-    failed(capsys, (record, waves), "cannot read")
+    failed(post_run, (record, waves), "cannot read")
 
 
-def test_missing_record_fails(tmp_path, capsys):
-    failed(capsys, (tmp_path / "absent.txt", tmp_path / "lock.txt"), "cannot read")
+def test_missing_record_fails(tmp_path, post_run):
+    failed(post_run, (tmp_path / "absent.txt", tmp_path / "lock.txt"), "cannot read")
 
 
-def test_garbled_waves_fail(tmp_path, capsys):
+def test_garbled_waves_fail(tmp_path, post_run):
     record, waves = write(tmp_path, plan())
     lines = waves.read_text().splitlines()
     lines[400] = lines[400].replace("e", "x", 1)
     waves.write_text("\n".join(lines) + "\n")
-    failed(capsys, (record, waves), "not a row of numbers")
+    failed(post_run, (record, waves), "not a row of numbers")
 
 
-def test_missing_column_fails(tmp_path, capsys):
-    failed(capsys, write(tmp_path, plan(), columns=("vi", "vin")), "has no column vq")
+def test_missing_column_fails(tmp_path, post_run):
+    failed(post_run, write(tmp_path, plan(), columns=("vi", "vin")), "has no column vq")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -225,18 +219,18 @@ def test_missing_column_fails(tmp_path, capsys):
     (("fin = 1E+10", "fin = nan"), "is not finite"),
     (("steps = 6", "steps 6"), "holds no name = value"),
 ])
-def test_garbled_record_fails(tmp_path, capsys, change, message):
+def test_garbled_record_fails(tmp_path, post_run, change, message):
     record, waves = write(tmp_path, plan())
     record.write_text(record.read_text().replace(*change, 1))
-    failed(capsys, (record, waves), message)
+    failed(post_run, (record, waves), message)
 
 
-def test_band_without_a_carrier_test_fails(tmp_path, capsys):
-    failed(capsys, write(tmp_path, plan()[1:]), "no full test at the carrier")
+def test_band_without_a_carrier_test_fails(tmp_path, post_run):
+    failed(post_run, write(tmp_path, plan()[1:]), "no full test at the carrier")
 
 
-def test_watch_past_the_waves_fails(tmp_path, capsys):
+def test_watch_past_the_waves_fails(tmp_path, post_run):
     record, waves = write(tmp_path, plan())
     lines = waves.read_text().splitlines()
     waves.write_text("\n".join(lines[:-600]) + "\n")
-    failed(capsys, (record, waves), "short of the watch")
+    failed(post_run, (record, waves), "short of the watch")

@@ -31,14 +31,8 @@ def db(ratio):
     return 20 * math.log10(ratio)
 
 
-def post(capsys, case, record="calibration.txt"):
-    code = locked.main([str(CASES / record), str(CASES / case)])
-    printed = capsys.readouterr()
-    figures = {}
-    for line in printed.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, printed
+def post(post_run, case, record="calibration.txt"):
+    return post_run(locked.main, CASES / record, CASES / case)
 
 
 def waves(name):
@@ -68,7 +62,7 @@ def test_stored_cases_are_what_the_generator_writes(tmp_path):
 # Locked output
 # -----------------------------------------------------------------------------
 
-def test_locked_figures_equal_their_analytic_values(capsys):
+def test_locked_figures_equal_their_analytic_values(post_run):
     # Each output's line and its 10 GHz term peak together at the frame's zero
     # and dip together half an input period on, where the 20 GHz term is back
     # at its peak: half the peak-to-peak is the line plus its 10 GHz term
@@ -76,7 +70,7 @@ def test_locked_figures_equal_their_analytic_values(capsys):
                 "iq_error_deg": 90 - Q_LEAD_DEG, "iq_error_signed_deg": Q_LEAD_DEG - 90,
                 "reject_10g_db": db(LOCKED_I[0] / LOCKED_I[1]), "reject_20g_db": db(LOCKED_Q[0] / LOCKED_Q[2]),
                 "core_ma": 9.6, "vce_peak_v": 0.80 + 0.45 + 0.07, "steps": 8}
-    code, figures, printed = post(capsys, "locked.txt")
+    code, figures, printed = post(post_run, "locked.txt")
 
     assert code == 0 and printed.err == ""
     assert set(figures) == {*expected, "drift_rad"}
@@ -111,8 +105,8 @@ def test_post_runs_as_a_module(capsys):
 # Lock over the watch
 # -----------------------------------------------------------------------------
 
-def test_cycle_slip_inside_the_watch_is_not_locked(capsys):
-    code, _, printed = post(capsys, "slip.txt")
+def test_cycle_slip_inside_the_watch_is_not_locked(post_run):
+    code, _, printed = post(post_run, "slip.txt")
 
     assert code == 0
     assert printed.out == "in_lock = 0\n"
@@ -131,8 +125,8 @@ def test_one_output_slipping_is_enough(name):
 
 
 @pytest.mark.parametrize("case, target, in_lock", [("drift_under.txt", 0.097, True), ("drift_over.txt", 0.103, False)])
-def test_drift_just_under_and_over_the_limit(capsys, case, target, in_lock):
-    code, figures, printed = post(capsys, case)
+def test_drift_just_under_and_over_the_limit(post_run, case, target, in_lock):
+    code, figures, printed = post(post_run, case)
     table = waves(case)
 
     assert code == 0
@@ -153,25 +147,25 @@ UNEQUAL = [("unequal_i.txt", LARGE, SMALL), ("unequal_q.txt", SMALL, LARGE)]
 
 
 @pytest.mark.parametrize("case, i, q", UNEQUAL)
-def test_swing_is_the_lesser_of_i_and_q(capsys, case, i, q):
+def test_swing_is_the_lesser_of_i_and_q(post_run, case, i, q):
     table = waves(case)
     swings = [spectrum.peak(table, name, START, STOP) for name in ("vi", "vq")]
     assert swings == pytest.approx([i[0] + i[1], q[0] + q[1]], abs=1e-5)
 
-    code, figures, _ = post(capsys, case)
+    code, figures, _ = post(post_run, case)
     assert code == 0
     assert figures["swing_mvpk"] == pytest.approx(1e3 * min(swings), abs=1e-3)
     assert figures["swing_mvpk"] == pytest.approx(1e3 * (SMALL[0] + SMALL[1]), abs=1e-3)
 
 
 @pytest.mark.parametrize("case, i, q", UNEQUAL)
-def test_rejection_is_the_worse_of_i_and_q(capsys, case, i, q):
+def test_rejection_is_the_worse_of_i_and_q(post_run, case, i, q):
     table = waves(case)
     found = [spectrum.spectrum(table, name, FREQUENCY, START, STOP) for name in ("vi", "vq")]
     assert [part.rejection_db(1) for part in found] == pytest.approx([db(i[0] / i[1]), db(q[0] / q[1])], abs=1e-3)
     assert [part.rejection_db(2) for part in found] == pytest.approx([db(i[0] / i[2]), db(q[0] / q[2])], abs=1e-3)
 
-    code, figures, _ = post(capsys, case)
+    code, figures, _ = post(post_run, case)
     assert code == 0
     assert figures["reject_10g_db"] == pytest.approx(db(LARGE[0] / LARGE[1]), abs=1e-3)
     assert figures["reject_20g_db"] == pytest.approx(db(SMALL[0] / SMALL[2]), abs=1e-3)
@@ -179,19 +173,19 @@ def test_rejection_is_the_worse_of_i_and_q(capsys, case, i, q):
 
 @pytest.mark.parametrize("case, peak, device", [("unequal_i.txt", 0.90 + 0.48 + 0.04, "vce_cross1_loip"),
                                                 ("unequal_q.txt", 0.80 + 0.50 + 0.08, "vce_limiter1_loin")])
-def test_vce_peak_is_the_greater_column(capsys, case, peak, device):
+def test_vce_peak_is_the_greater_column(post_run, case, peak, device):
     table = waves(case)
     names = ["vce_cross1_loip", "vce_limiter1_loin"]
     assert spectrum.greatest(table, names, START, STOP) == pytest.approx((peak, device), abs=1e-5)
     assert all(spectrum.greatest(table, [name], START, STOP)[0] < peak - 0.05 for name in names if name != device)
 
-    code, figures, _ = post(capsys, case)
+    code, figures, _ = post(post_run, case)
     assert code == 0
     assert figures["vce_peak_v"] == pytest.approx(peak, abs=1e-5)
 
 
-def test_swapped_quadrature_sense(capsys):
-    code, figures, _ = post(capsys, "swapped.txt")
+def test_swapped_quadrature_sense(post_run):
+    code, figures, _ = post(post_run, "swapped.txt")
 
     assert code == 0 and figures["in_lock"] == 1
     assert figures["iq_error_deg"] == pytest.approx(90 + Q_LEAD_DEG, abs=1e-3)
@@ -203,9 +197,9 @@ def test_swapped_quadrature_sense(capsys):
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("case", ["locked.txt", "missing.txt"])
-def test_no_band_prints_only_not_locked(capsys, case):
+def test_no_band_prints_only_not_locked(post_run, case):
     # The deck writes no watch where the calibration found no band
-    code, _, printed = post(capsys, case, record="calibration_no_window.txt")
+    code, _, printed = post(post_run, case, record="calibration_no_window.txt")
 
     assert code == 0
     assert printed.out == "in_lock = 0\n"
@@ -221,8 +215,8 @@ def test_no_band_prints_only_not_locked(capsys, case):
     ("calibration_garbled_line.txt", "locked.txt", "holds no name = value"),
     ("calibration_garbled_value.txt", "locked.txt", "is not a number"),
 ])
-def test_unreadable_inputs_exit_with_1(capsys, record, case, message):
-    code, _, printed = post(capsys, case, record=record)
+def test_unreadable_inputs_exit_with_1(post_run, record, case, message):
+    code, _, printed = post(post_run, case, record=record)
 
     assert code == 1
     assert printed.out == ""
@@ -255,9 +249,9 @@ def analytic_carrier(table, name):
             for n in range(count)]
 
 
-def test_zero_crossings_and_analytic_signal_agree_with_the_post(capsys):
+def test_zero_crossings_and_analytic_signal_agree_with_the_post(post_run):
     table = waves("locked.txt")
-    code, figures, _ = post(capsys, "locked.txt")
+    code, figures, _ = post(post_run, "locked.txt")
     assert code == 0
 
     # Q's crossing nearest each of I's; the 10 and 20 GHz terms shift the three

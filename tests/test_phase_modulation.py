@@ -53,19 +53,13 @@ def write_record(path, band=6, start=START, stop=STOP, modulation=f"{RATE:g}", d
     return path
 
 
-def post(capsys, record, waves):
-    code = phase_modulation.main([str(record), str(waves)])
-    printed = capsys.readouterr()
-    figures = {}
-    for line in printed.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, printed
+def post(post_run, record, waves):
+    return post_run(phase_modulation.main, record, waves)
 
 
-def case(folder, capsys, record=None, **waves):
+def case(folder, post_run, record=None, **waves):
     record = {"depth": f"{waves.get('deviation', DEVIATION):g}", **(record or {})}
-    return post(capsys, write_record(folder / "calibration.txt", **record), write_waves(folder / "waves.txt", **waves))
+    return post(post_run, write_record(folder / "calibration.txt", **record), write_waves(folder / "waves.txt", **waves))
 
 
 # -----------------------------------------------------------------------------
@@ -73,13 +67,13 @@ def case(folder, capsys, record=None, **waves):
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("offset, lag", [(0.0, 0.0), (math.pi - 0.05, 0.2)])
-def test_tripled_deviation_reads_9_54_db(tmp_path, capsys, offset, lag):
+def test_tripled_deviation_reads_9_54_db(tmp_path, post_run, offset, lag):
     # The output swings 0.3 rad peak to peak against the ideal carrier, over
     # the drift limit, so the lock test must take the input's phase from vin
     assert 2 * 3 * DEVIATION > lock.DRIFT_LIMIT
     # An offset just short of pi wraps the output's slice phases, and the lag
     # moves the phase of the output's tone, not its size
-    code, figures, printed = case(tmp_path, capsys, offset=offset, lag=lag)
+    code, figures, printed = case(tmp_path, post_run, offset=offset, lag=lag)
 
     assert code == 0 and printed.err == ""
     assert list(figures) == ["in_lock", "band", "transfer_db", "transfer_i_db", "transfer_q_db", "deviation_in_rad"]
@@ -89,10 +83,10 @@ def test_tripled_deviation_reads_9_54_db(tmp_path, capsys, offset, lag):
     assert figures["deviation_in_rad"] == pytest.approx(DEVIATION, rel=2e-3)
 
 
-def test_unit_deviation_reads_0_db(tmp_path, capsys):
+def test_unit_deviation_reads_0_db(tmp_path, post_run):
     # Against three times the input this output drifts by 4 x its deviation
     # peak to peak, so the deviation is kept small enough to stay locked
-    code, figures, _ = case(tmp_path, capsys, deviation=0.01, gains=(1, 1))
+    code, figures, _ = case(tmp_path, post_run, deviation=0.01, gains=(1, 1))
 
     assert code == 0 and figures["in_lock"] == 1
     for name in ("transfer_db", "transfer_i_db", "transfer_q_db"):
@@ -100,8 +94,8 @@ def test_unit_deviation_reads_0_db(tmp_path, capsys):
     assert figures["deviation_in_rad"] == pytest.approx(0.01, rel=2e-3)
 
 
-def test_bench_window_of_one_period_at_50_mhz(tmp_path, capsys):
-    code, figures, _ = case(tmp_path, capsys, record={"start": 20e-9, "stop": 40e-9, "modulation": "5e+07"},
+def test_bench_window_of_one_period_at_50_mhz(tmp_path, post_run):
+    code, figures, _ = case(tmp_path, post_run, record={"start": 20e-9, "stop": 40e-9, "modulation": "5e+07"},
                             start=20e-9, stop=40e-9, rate=50e6)
 
     assert code == 0 and figures["in_lock"] == 1
@@ -111,9 +105,9 @@ def test_bench_window_of_one_period_at_50_mhz(tmp_path, capsys):
 
 @pytest.mark.parametrize("gains, picked", [((3.6, 2.7), "transfer_i_db"), ((2.7, 3.6), "transfer_q_db"),
                                            ((2.4, 3.3), "transfer_i_db"), ((3.3, 2.4), "transfer_q_db")])
-def test_transfer_is_the_one_farther_from_ideal(tmp_path, capsys, gains, picked):
+def test_transfer_is_the_one_farther_from_ideal(tmp_path, post_run, gains, picked):
     # 2.4 lies 1.9 dB under the ideal and 3.3 only 0.8 dB over it, and the farther is taken, not the larger
-    code, figures, _ = case(tmp_path, capsys, gains=gains)
+    code, figures, _ = case(tmp_path, post_run, gains=gains)
 
     assert code == 0 and figures["in_lock"] == 1
     assert figures["transfer_i_db"] == pytest.approx(20 * math.log10(gains[0]), abs=0.05)
@@ -122,19 +116,19 @@ def test_transfer_is_the_one_farther_from_ideal(tmp_path, capsys, gains, picked)
 
 
 @pytest.mark.parametrize("shift", [6.4e6, -6.4e6])
-def test_drift_under_the_limit_leaves_the_transfer(tmp_path, capsys, shift):
+def test_drift_under_the_limit_leaves_the_transfer(tmp_path, post_run, shift):
     # 6.4 MHz off drifts 0.08 rad over the window and stays locked. Left in
     # the phase track, that ramp would move the reading by 1.4 dB
-    code, figures, _ = case(tmp_path, capsys, shift=shift)
+    code, figures, _ = case(tmp_path, post_run, shift=shift)
 
     assert code == 0 and figures["in_lock"] == 1
     for name in ("transfer_db", "transfer_i_db", "transfer_q_db"):
         assert figures[name] == pytest.approx(IDEAL_DB, abs=0.05), name
 
 
-def test_window_within_one_input_period_of_whole_periods(tmp_path, capsys):
+def test_window_within_one_input_period_of_whole_periods(tmp_path, post_run):
     stop = STOP + 0.5 / FREQUENCY
-    code, figures, _ = case(tmp_path, capsys, record={"stop": stop}, stop=stop)
+    code, figures, _ = case(tmp_path, post_run, record={"stop": stop}, stop=stop)
 
     assert code == 0 and figures["in_lock"] == 1
     assert figures["transfer_db"] == pytest.approx(IDEAL_DB, abs=0.05)
@@ -157,20 +151,20 @@ def test_post_runs_as_a_module(tmp_path, capsys):
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("shift", [4e6, -4e6])
-def test_slipping_ring_prints_only_not_locked(tmp_path, capsys, shift):
+def test_slipping_ring_prints_only_not_locked(tmp_path, post_run, shift):
     # 4 MHz off over 10 ns is 0.25 rad of drift
     record = {"start": 5e-9, "stop": 15e-9, "modulation": "1e+08"}
-    code, _, printed = case(tmp_path, capsys, record=record, start=5e-9, stop=15e-9, rate=100e6, shift=shift,
+    code, _, printed = case(tmp_path, post_run, record=record, start=5e-9, stop=15e-9, rate=100e6, shift=shift,
                             step=1e-12)
 
     assert code == 0
     assert printed.out == "in_lock = 0\n"
 
 
-def test_no_band_prints_only_not_locked(tmp_path, capsys):
+def test_no_band_prints_only_not_locked(tmp_path, post_run):
     # The deck writes no watch where the calibration found no band
     record = write_record(tmp_path / "calibration.txt", band=-1)
-    code, _, printed = post(capsys, record, tmp_path / "missing.txt")
+    code, _, printed = post(post_run, record, tmp_path / "missing.txt")
 
     assert code == 0
     assert printed.out == "in_lock = 0\n"
@@ -198,11 +192,11 @@ def garble(path):
                                                     ("waves.txt", remove, "cannot read"),
                                                     ("waves.txt", empty, "is empty"),
                                                     ("waves.txt", garble, "not a row of numbers")])
-def test_unreadable_files_exit_with_1(tmp_path, capsys, target, fault, message):
+def test_unreadable_files_exit_with_1(tmp_path, post_run, target, fault, message):
     record = write_record(tmp_path / "calibration.txt")
     waves = write_waves(tmp_path / "waves.txt")
     fault(tmp_path / target)
-    code, _, printed = post(capsys, record, waves)
+    code, _, printed = post(post_run, record, waves)
 
     assert code == 1 and printed.out == ""
     assert printed.err.startswith("pm: ") and message in printed.err
@@ -211,8 +205,8 @@ def test_unreadable_files_exit_with_1(tmp_path, capsys, target, fault, message):
 @pytest.mark.parametrize("modulation, message", [(None, "has no modulation"), ("0", "must be positive"),
                                                  ("-5e+08", "must be positive"), ("nan", "is not finite"),
                                                  ("5e+O8", "is not a number")])
-def test_bad_modulation_line_exits_with_1(tmp_path, capsys, modulation, message):
-    code, _, printed = case(tmp_path, capsys, record={"modulation": modulation})
+def test_bad_modulation_line_exits_with_1(tmp_path, post_run, modulation, message):
+    code, _, printed = case(tmp_path, post_run, record={"modulation": modulation})
 
     assert code == 1 and printed.out == ""
     assert printed.err.startswith("pm: ") and message in printed.err
@@ -220,31 +214,31 @@ def test_bad_modulation_line_exits_with_1(tmp_path, capsys, modulation, message)
 
 @pytest.mark.parametrize("depth, message", [(None, "has no depth"), ("0", "must be positive"),
                                             ("nan", "is not finite")])
-def test_bad_depth_line_exits_with_1(tmp_path, capsys, depth, message):
-    code, _, printed = case(tmp_path, capsys, record={"depth": depth})
+def test_bad_depth_line_exits_with_1(tmp_path, post_run, depth, message):
+    code, _, printed = case(tmp_path, post_run, record={"depth": depth})
 
     assert code == 1 and printed.out == ""
     assert printed.err.startswith("pm: ") and message in printed.err
 
 
 @pytest.mark.parametrize("depth", ["0.0445", "0.0565"])
-def test_input_deviation_off_the_record_exits_with_1(tmp_path, capsys, depth):
+def test_input_deviation_off_the_record_exits_with_1(tmp_path, post_run, depth):
     """An input over 10 % off the depth that the bench wrote, either way, means the modulation went astray."""
-    code, _, printed = case(tmp_path, capsys, record={"depth": depth})
+    code, _, printed = case(tmp_path, post_run, record={"depth": depth})
 
     assert code == 1 and printed.out == ""
     assert "not by the record's" in printed.err
 
 
 @pytest.mark.parametrize("depth", ["0.0455", "0.0545"])
-def test_input_deviation_within_the_tolerance_passes(tmp_path, capsys, depth):
-    code, figures, _ = case(tmp_path, capsys, record={"depth": depth})
+def test_input_deviation_within_the_tolerance_passes(tmp_path, post_run, depth):
+    code, figures, _ = case(tmp_path, post_run, record={"depth": depth})
 
     assert code == 0 and figures["transfer_db"] == pytest.approx(IDEAL_DB, abs=0.05)
 
 
-def test_missing_column_exits_with_1(tmp_path, capsys):
-    code, _, printed = case(tmp_path, capsys, columns=("vi", "vin"))
+def test_missing_column_exits_with_1(tmp_path, post_run):
+    code, _, printed = case(tmp_path, post_run, columns=("vi", "vin"))
 
     assert code == 1 and printed.out == ""
     assert printed.err.startswith("pm: ") and "has no column vq" in printed.err
@@ -257,8 +251,8 @@ def test_missing_column_exits_with_1(tmp_path, capsys):
     ({"stop": STOP + 1.5 / FREQUENCY}, {"stop": STOP + 0.2e-9}, "not a whole number of periods"),
     ({"stop": START + 0.7e-9, "modulation": f"{1 / 0.7e-9:g}"}, {}, "7 slices"),
 ])
-def test_bad_window_exits_with_1(tmp_path, capsys, record, waves, message):
-    code, _, printed = case(tmp_path, capsys, record=record, **waves)
+def test_bad_window_exits_with_1(tmp_path, post_run, record, waves, message):
+    code, _, printed = case(tmp_path, post_run, record=record, **waves)
 
     assert code == 1 and printed.out == ""
     assert printed.err.startswith("pm: ") and message in printed.err

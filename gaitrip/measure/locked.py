@@ -38,13 +38,7 @@ class Record:
 def number(pairs, key, path):
     if key not in pairs:
         raise RecordError(f"{path} has no {key}")
-    try:
-        value = float(pairs[key])
-    except ValueError:
-        raise RecordError(f"{path}: {key} = {pairs[key]} is not a number") from None
-    if not math.isfinite(value):
-        raise RecordError(f"{path}: {key} is not finite")
-    return value
+    return lock.value(pairs[key], path, key)
 
 
 def read_pairs(path):
