@@ -16,7 +16,7 @@ SPIRAL_CHECK = $(PYTHON) -m gaitrip.checks.spiral --bench $(BUILD)/benches/spira
                --include $(BUILD)/extracted/spiral.spice --limits signoff/primitives.limits.toml \
                --folder $(BUILD)/work/check_spiral
 
-.PHONY: all layout netlists models benches signoff sizing crossings test check-guard check-coil check-spiral doc clean \
+.PHONY: all layout netlists models benches signoff sizing crossings step-study test check-guard check-coil check-spiral doc clean \
         $(CELLS) $(BLOCKS)
 
 all: signoff
@@ -112,6 +112,16 @@ sizing: models
 	    $(if $(wildcard $(CROSSED)),--crossings $(CROSSED)) \
 	    $(if $(wildcard $(LOCK_VALUES)),--lock $(LOCK_VALUES)) \
 	    $(if $(wildcard $(PM_VALUES)),--pm $(PM_VALUES))
+
+# Outside CI: the locked and lock benches at three longest steps of the
+# transient, tt and fast, each table ending on the longest step within
+# tolerance of the 0.25 ps run. Three runs at once; pin them with taskset.
+STEP_STUDY := $(PYTHON) -m blocks.tripler.step_study --steps 0.25 0.5 1 --corners tt fast \
+              --folder $(BUILD)/study/step --jobs 3
+
+step-study: models tripler
+	$(STEP_STUDY) locked --table $(BUILD)/study/step/locked.md
+	$(STEP_STUDY) lock --table $(BUILD)/study/step/lock.md
 
 test:
 	$(PYTHON) -m pytest -q tests

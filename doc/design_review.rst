@@ -42,7 +42,8 @@ cases of the third review of the plan, and Section 6 the change of the
 coupling and limiter currents that the I/Q error over mismatch needed, with
 its review. The fourth part of step 4 added the lock and pm testbenches, the
 planted lock-gate cases and the fault ``injection_shrunk``, and Section 1.9
-gives their coverage. The steps of the order of work ("gaitrip: 30 GHz
+gives their coverage. The benches were then shortened to the simulated-time
+budget, and Section 1.10 gives the coverage of that work. The steps of the order of work ("gaitrip: 30 GHz
 Quadrature Injection-Locked Tripler on SG13G2", Section 11) are listed in the
 table below, and every finding names the step that adds its covering test.
 
@@ -587,6 +588,86 @@ expects at 50 MHz, and its cause was not looked into. Near
 an edge the ring was seen to ring for longer than the 5 ns settle (at slow,
 at 9.5125 GHz, 0.11 rad by the deck's test and 0.08 rad by the slices), so
 the two tests can differ there and the stricter one rules.
+
+1.10 Sign-off runs within the simulated-time budget
+===================================================
+
+The budget work shortened the tripler's benches toward the counts of Section 8
+of the plan. The locked testbench now probes one code past each end of the run
+of locked codes that tt finds, settles 2 ns at the band (3 ns where the last
+step slipped) and watches 5 ns, with the drift limit held at 0.1 rad per 9 ns.
+Freerun runs at the nominal code only. The pm testbench modulates at 100 MHz and
+watches one period after an 8 ns settle. The lock testbench is described below.
+Findings H3 and H4 of the fourth review bear on this work, and the list gives
+the run or test that covers each. The figures come from ``signoff sim
+signoff/tripler.toml BENCH --schematic`` at tt, slow and fast, and with
+``--samples 40`` at tt for the locked testbench, on the working tree that
+became commit STUDY_COMMIT. Each was compared with the same command on commit 296822e.
+
+* H3 is covered by the run count in Section 5 of the README, which gives every
+  run of the tripler's sign-off with its simulated ns against the plan's count,
+  the measured seconds of one core per ns, and the time of ``.ci/run`` on all
+  cores and with ``taskset -c 0,1``. The maximum-step study
+  (``make step-study``) ran the locked and lock testbenches at 0.25, 0.5 and
+  1 ps at tt and fast. STEP_RESULT The other minutes of the tripler's step (DRC,
+  LVS, extraction) and the cost per ns of the split, extracted design cannot
+  be measured before the layout exists, so the part of H3 that sets the counts
+  from them stays with step 6.
+* H4 is covered by the lock testbench's three full tests at the carrier and
+  0.4 % of the carrier either side of it, and the fit of
+  ψ = ψ0 + asin((f − f0)/f_L) to their locked phase
+  (``templates/benches/fit.j2``). ``tests/test_lock_search.py`` holds the fit
+  to exact Adler phases (a symmetric window, the centre above and below the
+  carrier, a falling phase, the points in reverse order, points near an edge)
+  and to three equal phases and a phase that turns back, which it must refuse.
+  The same file runs the whole search on the Adler model with a fixed injection
+  phase: a symmetric window, windows off centre each way, windows whose lock
+  strength changes by ±30 % across them so that the fit misses by more than the
+  resolution, and a ring that never locks. Every edge is found within its count
+  and within the resolution of the model's edge (0.1 % for the skewed windows,
+  whose low-pass moves their edges by up to 0.07 %).
+
+On the transistor ring the fit does not predict the edges. The ring's locked
+phase spans 220 to 280° across its window rather than the 180° of the Adler
+model, and near the carrier it bends the other way. The fit through the three
+points therefore puts the edges 1.8 to 3.6 % of the carrier from where the
+search finds them, at tt 9.95 and 11.80 GHz against 9.597 and 10.277 GHz at
+the input (``misses:lock_fit``, held by an expected failure in
+``tests/test_lock_search.py``). The search starts instead from the window that
+tt gives, 4.03 % under and 2.77 % over the carrier. The short test of the
+calibration brackets each edge in steps of 0.1 % of the carrier, and full tests
+bisect it to 0.05 %. Each full test of an edge starts from 2 ns at the carrier,
+because near an edge the verdict otherwise depends on the test before. On the
+Adler model a test that followed a slip read unlocked 0.07 % inside the edge,
+and at slow a test stepped from a locked neighbour passed 0.05 % further out
+than one that jumped from the carrier. The fit is kept as a record at 28 ns a
+run. Its points lie inside the window of the injection_shrunk copy at tt
+(0.66 % under and 0.89 % over the carrier). At fast that copy's window runs
+from 1.48 % under to 0.20 % over, so its upper point does not lock and
+brackets that edge by itself.
+
+The comparisons with the testbenches of commit 296822e are listed below.
+
+* Locked, 40 samples at tt: in_lock and band equal in every sample, and the
+  largest differences are 0.020° of I/Q error, 0.036 dB of 10 GHz and
+  0.12 dB of 20 GHz rejection, 1.04 mV of swing, 0.0175 mA of core current and
+  0.5 mV of peak Vce.
+* Locked, tt, slow and fast: every figure within its tolerance except the
+  20 GHz rejection, which moved from 92.3, 89.7 and 101.8 dB to 87.3, 82.2 and
+  99.2 dB. In a balanced ring without mismatch this figure is the DFT's floor,
+  60 dB over the 20 dB row. It moves by several dB with any change of the
+  transient: a run with the new calibration and the old 9 ns watch still read
+  90.2, 84.8 and 100.4 dB. A longer run would not restore it, so the 5 ns
+  watch is kept. Over the 40 samples, where the figure is 39 to 63 dB and set
+  by mismatch, it moved by 0.12 dB at most.
+* Lock: tt 28.791 and 30.831 GHz against 28.791 and 30.830 GHz, slow 28.551
+  and 30.891 GHz against 28.552 and 30.886 GHz, fast 28.761 and 30.891 GHz
+  against 28.749 and 30.886 GHz, all within 0.015 GHz (0.05 % of the carrier).
+  These are the edges as read, before the trapezoidal correction.
+* Pm: 9.440 dB at tt against 9.463 dB, and 9.405 and 9.499 dB at slow and
+  fast against 9.411 and 9.519 dB. At a 2 ns settle the slow figure read
+  9.570 dB, because the drift left after the settle bends over one period and
+  the fit reads the bend as modulation, so the settle is 8 ns.
 
 ------------------------------------------
 2 Cases from the second review of the plan

@@ -23,7 +23,8 @@ NOMINAL, TOP    = LOCKED["nominal"], LOCKED["top"]
 CODES           = TOP + 1
 STEPS           = CALIBRATION["steps"]
 LIMIT           = CALIBRATION["limit"]
-SEARCH          = {"nominal": NOMINAL, "top": TOP, "expected": CALIBRATION["expected"], "jump": CALIBRATION["jump"]}
+SEARCH          = {"nominal": NOMINAL, "top": TOP, "first": CALIBRATION["first"], "last": CALIBRATION["last"],
+                   "jump": CALIBRATION["jump"]}
 WATCH           = {name: CALIBRATION[name] for name in ("limit", "crossings", "periods")}
 
 FIN             = 10e9
@@ -347,3 +348,20 @@ def test_ring_too_slow_to_count_steps_down(tmp_path):
     assert f"no count of {CALIBRATION['periods']} periods" in found["text"]
     assert found["locked"] == 0
     assert found["dir"] == -1
+
+
+# -----------------------------------------------------------------------------
+# Probes bounded by the run that tt finds
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, last, codes", [
+    (5, 9, [7, 10, 9, 4, 5]),           # tt's run: one past each end, then the end
+    (5, 10, [7, 10, 11, 4, 5]),         # the upper end one further: widened by one
+    (6, 9, [7, 10, 9, 4, 5, 6]),        # the lower end one nearer: narrowed by one
+    (8, 14, [7, 10, 13, 14, 15, 8]),    # nominal unlocked: both ends moved with the first locked code
+])
+def test_search_probes_one_past_each_expected_end_first(tmp_path, first, last, codes):
+    found = search(tmp_path, *run_map(first, last))
+
+    assert found.codes == codes
+    assert (found.first, found.last) == (first, last)

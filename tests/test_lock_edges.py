@@ -14,6 +14,7 @@ STEP            = 1e-12
 SPACING         = 2e-9          # from one watch to the next
 BEAT            = 60e6          # Hz at the output, an unlocked ring
 RESOLUTION_HZ   = lock.RESOLUTION * CARRIER
+MAX_STEP        = 1e-15         # s, a correction of 3 parts in 10^9 at 30 GHz, under the tests' tolerance
 
 # Offset from the carrier (Hz, input) and verdict of each full test, as a
 # search ends: the high edge between 215.6 and 218.8 MHz, the low one between
@@ -45,7 +46,7 @@ def write(folder, tests, band=7, extra=(), columns=("vi", "vq", "vin")):
     """A search record and its waves. The deck's own verdict misses a late slip."""
     record = ["calibration from code 7", "step = 1 code = 7 locked = 1 dir = -1",
               "drift = 0.0011 rad, beat = 120 Hz", "run_first = 5", "run_last = 9", "steps = 6",
-              f"band = {band}", f"fin = {CARRIER:.6G}"]
+              f"band = {band}", f"fin = {CARRIER:.6G}", f"max_step = {MAX_STEP:.6G}"]
     rows = [" ".join(("time", *columns))]
     for index, (frequency, side, verdict) in enumerate(tests):
         start = (index + 1) * SPACING
@@ -234,3 +235,47 @@ def test_watch_past_the_waves_fails(tmp_path, post_run):
     lines = waves.read_text().splitlines()
     waves.write_text("\n".join(lines[:-600]) + "\n")
     failed(post_run, (record, waves), "short of the watch")
+
+
+# -----------------------------------------------------------------------------
+# Trapezoidal correction
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step, share", [(1e-12, 0.00297), (0.5e-12, 0.00074)])
+def test_correction_against_the_plan_formula(step, share):
+    # (2 pi f h)^2 / 12 is the leading term of the tangent's correction
+    corrected = lock.trapezoidal(30e9, step)
+
+    assert corrected / 30e9 - 1 == pytest.approx(share, abs=0.00002)
+    assert corrected / 30e9 - 1 == pytest.approx((2 * math.pi * 30e9 * step) ** 2 / 12, rel=0.01)
+
+
+def test_edges_are_raised_by_the_step_correction(tmp_path, post_run):
+    record, waves = write(tmp_path, plan())
+    record.write_text(record.read_text().replace(f"max_step = {MAX_STEP:.6G}", "max_step = 1E-12"))
+    _, figures, _ = run(post_run, (record, waves))
+    low, high = edges(215.6e6, 328.1e6)
+
+    assert figures["f_low_read_ghz"] == pytest.approx(low, abs=1e-5)
+    assert figures["f_high_read_ghz"] == pytest.approx(high, abs=1e-5)
+    # Six digits printed: 0.1 MHz, against a correction of 87 MHz
+    assert figures["f_low_ghz"] == pytest.approx(lock.trapezoidal(low * 1e9, 1e-12) / 1e9, abs=1e-4)
+    assert figures["f_high_ghz"] == pytest.approx(lock.trapezoidal(high * 1e9, 1e-12) / 1e9, abs=1e-4)
+    assert figures["f_low_ghz"] > low and figures["f_high_ghz"] > high
+    assert figures["range_pct"] == pytest.approx(200 * (figures["f_high_ghz"] - figures["f_low_ghz"])
+                                                 / (figures["f_high_ghz"] + figures["f_low_ghz"]), rel=1e-4)
+
+
+@pytest.mark.parametrize("change, message", [
+    ((f"max_step = {MAX_STEP:.6G}\n", ""), "has no max_step"),
+    ((f"max_step = {MAX_STEP:.6G}", "max_step = half"), "is not a number"),
+    ((f"max_step = {MAX_STEP:.6G}", "max_step = 2E-11"), "does not resolve"),
+    ((f"max_step = {MAX_STEP:.6G}", "max_step = 0"), "does not resolve"),
+])
+def test_missing_or_unusable_step_fails(tmp_path, post_run, change, message):
+    record, waves = write(tmp_path, plan())
+    text = record.read_text()
+    assert change[0] in text
+    record.write_text(text.replace(*change, 1))
+
+    failed(post_run, (record, waves), message)

@@ -74,9 +74,14 @@ def test_planted_case_on_its_side_of_the_lock_range_row(found, name):
 
 @pytest.mark.parametrize("name", list(WINDOWS))
 def test_recovered_edges_against_the_model(found, name):
-    """Each edge is the last locked step, so it lies inside the model's edge by up to the resolution."""
+    """Each edge is the last locked step, so it lies inside the model's edge by up to the resolution.
+
+    The model turns its phase in a rotating frame with no resonance for the
+    trapezoidal rule to slow, so the edges are taken as read, before the
+    bench's correction.
+    """
     window, figures = WINDOWS[name], found[name]
-    low, high = figures["f_low_ghz"] * 1e9, figures["f_high_ghz"] * 1e9
+    low, high = figures["f_low_read_ghz"] * 1e9, figures["f_high_read_ghz"] * 1e9
 
     assert window.low - SLACK <= low <= window.low + RESOLUTION + SLACK
     assert window.high - RESOLUTION - SLACK <= high <= window.high + SLACK

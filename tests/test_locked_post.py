@@ -124,19 +124,105 @@ def test_one_output_slipping_is_enough(name):
     assert locked.figures(locked.read_record(CASES / "calibration.txt"), table) == {"in_lock": 0}
 
 
-@pytest.mark.parametrize("case, target, in_lock", [("drift_under.txt", 0.097, True), ("drift_over.txt", 0.103, False)])
+@pytest.mark.parametrize("case, target, in_lock", [("drift_under.txt", 0.0126, True), ("drift_over.txt", 0.0186, False)])
 def test_drift_just_under_and_over_the_limit(post_run, case, target, in_lock):
     code, figures, printed = post(post_run, case)
     table = waves(case)
 
     assert code == 0
     for name in ("vi", "vq"):
-        assert drift(table, name).drift == pytest.approx(target, abs=1e-3), name
+        assert drift(table, name).drift == pytest.approx(target, abs=2e-4), name
     if in_lock:
         assert figures["in_lock"] == 1
-        assert figures["drift_rad"] == pytest.approx(target, abs=1e-3)
+        assert figures["drift_rad"] == pytest.approx(target, abs=2e-4)
     else:
         assert printed.out == "in_lock = 0\n"
+
+
+# -----------------------------------------------------------------------------
+# Lock over the locked bench's 5 ns watch
+# -----------------------------------------------------------------------------
+
+SHORT_START_PS  = 20000
+SHORT_STOP_PS   = 25000
+SHORT_STEP_PS   = 2
+SHORT_MARGIN_PS = 20
+SHORT_SLICE_PS  = 200           # the post's lock-test slice, two input periods
+
+
+def short_watch(folder, shift):
+    """Record and waveforms of a 5 ns watch whose outputs turn by shift(ps) rad against three times the input."""
+    lines = [line for line in (CASES / "calibration.txt").read_text().splitlines() if not line.startswith("watch_")]
+    lines += [f"watch_start = {SHORT_START_PS * 1e-12:.6G}", f"watch_stop = {SHORT_STOP_PS * 1e-12:.6G}"]
+    record = folder / "calibration.txt"
+    record.write_text("\n".join(lines) + "\n")
+
+    rows = ["time vi vq vin supply vce_cross1_loip"]
+    for ps in range(SHORT_START_PS - SHORT_MARGIN_PS, SHORT_STOP_PS + 1, SHORT_STEP_PS):
+        theta = 2 * math.pi * (ps % 100) / 100
+        phase = 3 * theta + shift(ps)
+        values = [ps * 1e-12, LOCKED_I[0] * math.cos(phase), LOCKED_Q[0] * math.cos(phase + math.pi / 2),
+                  0.4 * math.sin(theta), 9.6e-3, 0.85 + 0.3 * math.cos(phase)]
+        rows.append(" ".join(f"{value:.6g}" for value in values))
+    waves = folder / "locked.txt"
+    waves.write_text("\n".join(rows) + "\n")
+    return record, waves
+
+
+def short_ramp(drift):
+    """A steady offset from 3 fin that turns by drift from the first slice of the watch to the last."""
+    slices = (SHORT_STOP_PS - SHORT_START_PS) // SHORT_SLICE_PS
+    middle = (SHORT_START_PS + SHORT_STOP_PS) / 2
+    return lambda ps: drift * (ps - middle) / (SHORT_SLICE_PS * (slices - 1))
+
+
+def late_slip(ps):
+    """One cycle lost over about 0.3 ns, centred half a nanosecond before the watch ends."""
+    return -2 * math.pi / (1 + math.exp(-(ps - (SHORT_STOP_PS - 500)) / 60))
+
+
+def short_drift(path, stop_ps=SHORT_STOP_PS):
+    table = read_table(path)
+    start, stop = SHORT_START_PS * 1e-12, stop_ps * 1e-12
+    return lock.drift(table.time, table.signals["vi"], table.signals["vin"], FREQUENCY, 3, start, stop, 2,
+                      lock.drift_limit(stop - start))
+
+
+def test_cycle_slip_in_the_last_nanosecond_is_not_locked(tmp_path, post_run):
+    record, waves = short_watch(tmp_path, late_slip)
+    code, _, printed = post_run(locked.main, record, waves)
+
+    assert code == 0
+    assert printed.out == "in_lock = 0\n"
+    assert short_drift(waves, SHORT_STOP_PS - 1000).locked
+    assert short_drift(waves).drift == pytest.approx(2 * math.pi, abs=0.05)
+
+
+@pytest.mark.parametrize("target, in_lock", [(0.05, True), (0.06, False)])
+def test_drift_either_side_of_the_limit_of_a_5_ns_watch(tmp_path, post_run, target, in_lock):
+    # Both ramps pass the 0.1 rad of a 9 ns watch; over 5 ns the limit is 0.0556 rad
+    record, waves = short_watch(tmp_path, short_ramp(target))
+    code, figures, printed = post_run(locked.main, record, waves)
+
+    assert code == 0
+    assert short_drift(waves).drift == pytest.approx(target, abs=1e-3)
+    assert target < lock.DRIFT_LIMIT
+    if in_lock:
+        assert figures["in_lock"] == 1
+        assert figures["drift_rad"] == pytest.approx(target, abs=2e-4)
+    else:
+        assert printed.out == "in_lock = 0\n"
+
+
+@pytest.mark.parametrize("watch, limit", [(9e-9, 0.1), (4.5e-9, 0.05), (5e-9, 0.1 * 5 / 9), (20e-9, 0.1)])
+def test_drift_limit_scales_with_the_watch_up_to_9_ns(watch, limit):
+    assert lock.drift_limit(watch) == pytest.approx(limit, rel=1e-12)
+
+
+@pytest.mark.parametrize("watch", [0.0, -1e-9])
+def test_no_drift_limit_without_a_watch(watch):
+    with pytest.raises(lock.WaveformError, match="no drift limit"):
+        lock.drift_limit(watch)
 
 
 # -----------------------------------------------------------------------------

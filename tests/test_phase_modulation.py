@@ -9,14 +9,15 @@ from pathlib import Path
 
 import pytest
 
+from blocks.tripler.benches import PM
 from gaitrip.measure import lock, phase_modulation
 
 ROOT            = Path(__file__).resolve().parent.parent
 FREQUENCY       = 10e9
 STEP            = 0.5e-12
 MARGIN          = 10e-12
-RATE            = 500e6             # one modulation period in the short window
-START, STOP     = 1e-9, 3e-9
+RATE            = 100e6             # one modulation period in the window, as on the bench
+START, STOP     = 1e-9, 11e-9
 DEVIATION       = 0.05              # rad, on the input
 IDEAL_DB        = 20 * math.log10(3)
 INPUT_VPK       = 0.3
@@ -94,9 +95,11 @@ def test_unit_deviation_reads_0_db(tmp_path, post_run):
     assert figures["deviation_in_rad"] == pytest.approx(0.01, rel=2e-3)
 
 
-def test_bench_window_of_one_period_at_50_mhz(tmp_path, post_run):
-    code, figures, _ = case(tmp_path, post_run, record={"start": 20e-9, "stop": 40e-9, "modulation": "5e+07"},
-                            start=20e-9, stop=40e-9, rate=50e6)
+def test_bench_window_of_one_modulation_period(tmp_path, post_run):
+    rate, start = PM["modulation"], 20e-9
+    stop = start + PM["final_watch"]
+    code, figures, _ = case(tmp_path, post_run, record={"start": start, "stop": stop, "modulation": f"{rate:g}"},
+                            start=start, stop=stop, rate=rate)
 
     assert code == 0 and figures["in_lock"] == 1
     assert figures["transfer_db"] == pytest.approx(IDEAL_DB, abs=0.01)
@@ -115,10 +118,10 @@ def test_transfer_is_the_one_farther_from_ideal(tmp_path, post_run, gains, picke
     assert figures["transfer_db"] == figures[picked]
 
 
-@pytest.mark.parametrize("shift", [6.4e6, -6.4e6])
+@pytest.mark.parametrize("shift", [1.27e6, -1.27e6])
 def test_drift_under_the_limit_leaves_the_transfer(tmp_path, post_run, shift):
-    # 6.4 MHz off drifts 0.08 rad over the window and stays locked. Left in
-    # the phase track, that ramp would move the reading by 1.4 dB
+    # 1.27 MHz off drifts 0.08 rad over the 10 ns window and stays locked.
+    # Left in the phase track, that ramp would move the reading
     code, figures, _ = case(tmp_path, post_run, shift=shift)
 
     assert code == 0 and figures["in_lock"] == 1
@@ -247,7 +250,7 @@ def test_missing_column_exits_with_1(tmp_path, post_run):
 @pytest.mark.parametrize("record, waves, message", [
     ({"stop": STOP + 0.2e-9}, {}, "short of the window"),
     ({"start": START - 0.2e-9}, {}, "short of the window"),
-    ({"modulation": "4e+08"}, {}, "not a whole number of periods"),
+    ({"modulation": "1.5e+08"}, {}, "not a whole number of periods"),
     ({"stop": STOP + 1.5 / FREQUENCY}, {"stop": STOP + 0.2e-9}, "not a whole number of periods"),
     ({"stop": START + 0.7e-9, "modulation": f"{1 / 0.7e-9:g}"}, {}, "7 slices"),
 ])

@@ -12,6 +12,7 @@ import pytest
 from blocks.tripler import benches, netlist as schematic
 from blocks.tripler.design import DESIGN
 from gaitrip import kitsim
+from gaitrip.measure import phase_modulation
 from gaitrip.primitives.band_bank import BandBank
 
 KIT = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "inductor2"}
@@ -188,6 +189,19 @@ def test_freerun_saves_only_what_it_reads_after_every_reset():
     assert all(lines[index + 2].startswith("tran ") for index in resets)
 
 
+def test_signoff_runs_the_nominal_code_and_the_crossings_every_code(tmp_path):
+    benches.render_all(tmp_path)
+    codes = {}
+    for config in ("signoff/tripler.toml", "signoff/tripler_crossings.toml"):
+        bench = next(bench for bench in tomllib.loads(Path(config).read_text())["bench"] if bench["name"] == "freerun")
+        assert Path(bench["deck"]).parent == Path("build/benches")
+        text = (tmp_path / Path(bench["deck"]).name).read_text()
+        codes[config] = [int(code) for code in re.findall(r"^alterparam code=(\d+)$", text, re.M)]
+        assert text.count('echo "f0_ghz = ') == 1 and text.count('echo "swing_mvpk = ') == 1
+
+    assert codes == {"signoff/tripler.toml": [DESIGN.nominal_code], "signoff/tripler_crossings.toml": list(range(16))}
+
+
 def test_crossings_match_the_kit_conditions():
     corners = tomllib.loads(Path("signoff/tripler_crossings.toml").read_text())["corner"]
     assert tuple(corner["name"] for corner in corners) == kitsim.CROSSINGS
@@ -224,8 +238,9 @@ def test_locked_deck_probes_every_hbt_and_bounds_its_run():
     for _, collector, emitter in benches.devices():
         assert f"v({collector}) - v({emitter})" in deck
 
-    # 14 steps of 4 ns at most (one watch again), then 5 ns and 9 ns, with 1 ns to spare
-    assert re.search(r"(?m)^\s*tran 0\.5p 7\.1e-08 0 0\.5p$", deck)
+    # 14 steps of 4 ns at most (one watch again), a step more of settle where the
+    # last one slipped, then 2 ns and 5 ns, with 1 ns to spare
+    assert re.search(r"(?m)^\s*tran 0\.5p 6\.7e-08 0 0\.5p$", deck)
     assert "if cal_steps ge 14" in deck
     assert re.search(r"(?m)^Vinp\s+inp\s+0\s+sin\(0 \{vinj / 2\} \{fin\} 0\)$", deck)
     for bit in range(DESIGN.bank_bits):
@@ -239,22 +254,28 @@ def test_locked_deck_probes_every_hbt_and_bounds_its_run():
 
 def test_lock_deck_bounds_its_search_and_fits_its_counts():
     values, deck = benches.LOCK, benches.lock()
-    reach = values["fin"] * (1 - values["sweep_steps"] * values["sweep_step"])
+    reach = values["fin"] * (1 - values["reach"])
 
-    # Input and output crossings of each test fit its watch down to the sweep's reach
+    # Input and output crossings of each test fit its watch down to the search's reach
     assert (values["sweep_crossings"] + 1 / 3) / reach < values["watch"]
     assert (values["sweep_periods"] + 1) / (3 * reach) < values["watch"]
     assert (values["full_crossings"] + 1 / 3) / reach < values["full_watch"]
     assert (values["full_periods"] + 1) / (3 * reach) < values["full_watch"]
 
     # Fixed counts, and a run long enough for all of them
-    assert f"while edge_k le {values['sweep_steps']}" in deck
+    assert deck.count(f"while (edge_sweeps lt {values['sweep_steps']})") == 2
     assert deck.count(f"edge_tests lt {values['full_tests']}") == 4
     longest = float(re.search(r"(?m)^\s*tran 0\.5p (\S+) 0 0\.5p$", deck)[1])
     full = values["full_settle"] + values["full_watch"]
-    assert longest > (values["steps"] * 4e-9 + full
-                      + 2 * (values["settle"] * (1 + values["sweep_steps"]) + values["sweep_steps"] * 2 * values["watch"]
-                             + values["full_tests"] * full))
+    short = values["settle"] + 2 * values["watch"]
+    assert longest > (values["steps"] * 4e-9 + 3 * full
+                      + 2 * (values["settle"] + values["sweep_steps"] * short
+                             + values["full_tests"] * (values["settle"] + full)))
+
+    # Fit points inside the window of the injection_shrunk copy at tt (lock bench at 296822e with
+    # the patch: 0.66 % under and 0.89 % over the carrier), and the search's start from tt's window
+    assert values["fit_offset"] < 0.0066 - values["sweep_step"]
+    assert 0 < values["prior_high"] < values["reach"] and 0 < values["prior_low"] < values["reach"]
 
     # Both inputs move together, with their phase held, on the grid that six digits carry
     assert deck.count("alter @vinp[sin] = [ 0 $&cal_plus $&cal_fin 0 0 $&cal_phase ]") == \
@@ -268,10 +289,12 @@ def test_pm_deck_modulates_both_inputs_and_records_its_depth():
 
     for pin, sign in (("inp", ""), ("inn", "-")):
         assert re.search(rf"(?m)^B{pin}\s+{pin}\s+0\s+v = \{{{sign}vinj / 2\}} \* sin\(2 \* pi \* \{{fin\}} \* time "
-                         rf"\+ 0\.05 \* sin\(2 \* pi \* 50000000\.0 \* time\)\)$", deck)
-    assert 'echo "modulation = 50000000.0" >> calibration.txt' in deck
+                         rf"\+ 0\.05 \* sin\(2 \* pi \* 100000000\.0 \* time\)\)$", deck)
+    assert 'echo "modulation = 100000000.0" >> calibration.txt' in deck
     assert 'echo "depth = 0.05" >> calibration.txt' in deck
     assert re.search(r"(?m)^\s*wrdata pm\.txt vi vq vin$", deck)
 
-    # One whole modulation period watched
+    # One whole modulation period watched, in enough slices for the post
     assert benches.PM["final_watch"] * benches.PM["modulation"] == pytest.approx(1)
+    slices = benches.PM["final_watch"] * benches.PM["fin"] / phase_modulation.PHASE_PERIODS
+    assert slices >= phase_modulation.LEAST_SLICES

@@ -34,24 +34,31 @@ class Window:
         return 100 * (self.high - self.low) / self.centre
 
 
-def netlist(window, design=DESIGN, carrier=CARRIER, drive=DRIVE, swing=SWING, step=CODE_STEP):
+def netlist(window, design=DESIGN, carrier=CARRIER, drive=DRIVE, swing=SWING, step=CODE_STEP, phase=0.0, skew=0.0,
+            injected=True):
     """The model as subcircuit tripler, with the tripler's ports.
 
-    The injection 2 omega_L sin(3 theta) cos(phi) carries omega_L sin(3 theta - phi)
-    and a line at twice the output, whose second-order pull moves the window
-    down by omega_L^2 / (4 omega). The free-running frequency is raised by as
-    much, so that the edges are those asked for.
+    The injection 2 omega_L sin(3 theta) cos(phi + phase) carries omega_L
+    sin(3 theta - phi - phase) and a line at twice the output, whose
+    second-order pull moves the window down by omega_L^2 / (4 omega). The
+    free-running frequency is raised by as much, so that the edges are those
+    asked for. A skew k scales the lock strength by 1 + k sin(3 theta - phi -
+    phase), so that it changes across the window and the edges lie at
+    omega_0 - omega_L (1 - k) and omega_0 + omega_L (1 + k).
     """
     if not 0 < window.low < window.high:
         raise ValueError(f"no lock window from {window.low:g} to {window.high:g} Hz")
+    if not 0 <= abs(skew) < 0.5:
+        raise ValueError(f"a skew of {skew:g} leaves the lock strength without a single maximum")
     omega = 2 * math.pi * carrier
     lock = math.pi * (window.high - window.low)
-    free = 2 * math.pi * window.centre + lock ** 2 / (4 * omega)
+    free = 2 * math.pi * window.centre - skew * lock + lock ** 2 / (4 * omega)
     return render("adler.spice.j2", low_ghz=f"{window.low / 1e9:.6g}", high_ghz=f"{window.high / 1e9:.6g}",
                   bits=design.bank_bits, centre_code=design.nominal_code, drive=f"{drive:g}",
                   omega_r=f"{omega:.12g}", offset_grad=f"{(free - omega) / 1e9:.12g}",
-                  step_grad=f"{step * omega / 1e9:.12g}", injection_grad=f"{2 * lock / 1e9:.12g}", pull=f"{PULL:g}",
-                  swing=swing)
+                  step_grad=f"{step * omega / 1e9:.12g}", injection_grad=f"{2 * lock / 1e9 if injected else 0:.12g}",
+                  pull=f"{PULL:g}", swing=swing, cos_phase=f"{math.cos(phase):.12g}",
+                  sin_phase=f"{math.sin(phase):.12g}", skew=f"{skew:g}" if skew else None)
 
 
 # -----------------------------------------------------------------------------

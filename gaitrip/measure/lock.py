@@ -7,12 +7,13 @@ import cmath
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .quadrature import WaveformError, Waveforms, phasor, post, read_table
 
-DRIFT_LIMIT     = 0.1           # rad over the watch
+DRIFT_LIMIT     = 0.1           # rad over a watch of DRIFT_WATCH or longer
+DRIFT_WATCH     = 9e-9          # s, the lock bench's watch
 RESOLUTION      = 0.0005        # of the carrier, between the last locked and the first unlocked step of an edge
 ORDER           = 3             # output over input frequency
 SLICE_PERIODS   = 2             # input periods in each slice of the lock test
@@ -66,6 +67,13 @@ def swing(time, values, start, stop):
     return max(inside) - min(inside) if inside else 0.0
 
 
+def drift_limit(watch):
+    """Drift limit of a watch of the given length (s): 0.1 rad per 9 ns, and never more than 0.1 rad."""
+    if not watch > 0:
+        raise WaveformError(f"no drift limit for a watch of {watch:g} s")
+    return DRIFT_LIMIT * min(1.0, watch / DRIFT_WATCH)
+
+
 def drift(time, output, source, frequency, order, start, stop, periods=2, limit=DRIFT_LIMIT):
     """Phase of the output at order times the input frequency against order times the input phase.
 
@@ -99,9 +107,11 @@ def drift(time, output, source, frequency, order, start, stop, periods=2, limit=
 # -----------------------------------------------------------------------------
 
 NUMBER          = r"([-+0-9.eE]+)"
-FULL            = re.compile(rf"^full = {NUMBER} side = (-?[01]) start = {NUMBER} stop = {NUMBER} locked = {NUMBER}$")
+FULL            = re.compile(rf"^full = {NUMBER} side = (-?[01]) start = {NUMBER} stop = {NUMBER} locked = {NUMBER}"
+                             rf"(?: psi = {NUMBER})?$")
+PREDICT         = re.compile(rf"^fit edges low = {NUMBER} high = {NUMBER}$")
 PAIRS           = re.compile(r"(\w+) = (\S+)")
-NOTES           = ("calibration from", "watched again", "no count of", "no unlocked step")
+NOTES           = ("calibration from", "watched again", "no count of", "no unlocked test")
 
 
 @dataclass(frozen=True)
@@ -121,6 +131,8 @@ class Search:
     carrier: float              # Hz, input
     tests: tuple
     simulated: float = math.nan
+    predicted: dict = field(default_factory=dict)     # side: offset of the fit's edge from the carrier, Hz
+    step: float = math.nan                            # s, the transient's longest step
 
 
 def value(text, path, name):
@@ -140,7 +152,7 @@ def read_search(path):
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise WaveformError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from error
-    pairs, tests = {}, []
+    pairs, tests, predicted = {}, [], {}
     for number, line in enumerate(lines, start=1):
         line = line.strip()
         if not line or line.startswith(NOTES):
@@ -149,15 +161,21 @@ def read_search(path):
             found = FULL.match(line)
             if not found:
                 raise WaveformError(f"{path}:{number}: a full test line that does not parse")
-            frequency, side, start, stop, locked = found.groups()
+            frequency, side, start, stop, locked, _ = found.groups()
             tests.append(Test(value(frequency, path, "full"), int(side), value(start, path, "start"),
                               value(stop, path, "stop"), value(locked, path, "locked") == 1))
+            continue
+        if line.startswith("fit edges"):
+            found = PREDICT.match(line)
+            if not found:
+                raise WaveformError(f"{path}:{number}: a fit line that does not parse")
+            predicted = {-1: value(found[1], path, "low"), 1: value(found[2], path, "high")}
             continue
         found = PAIRS.findall(line)
         if not found:
             raise WaveformError(f"{path}:{number}: a line holds no name = value: {line[:60]}")
         # Only the lines of the search itself carry the figures read below
-        if not line.startswith(("step =", "drift =", "sweep =", "edge side =")):
+        if not line.startswith(("step =", "drift =", "sweep =", "edge side =", "fit ", "start side =")):
             pairs.update(found)
     for key in ("band", "fin"):
         if key not in pairs:
@@ -170,7 +188,12 @@ def read_search(path):
     if any(not 0 < test.start < test.stop for test in tests):
         raise WaveformError(f"{path}: a full test has no watch")
     simulated = value(pairs["simulated"], path, "simulated") if "simulated" in pairs else math.nan
-    return Search(int(band), carrier, tuple(tests), simulated)
+    if "max_step" not in pairs:
+        raise WaveformError(f"{path} has no max_step, so its edges cannot be corrected")
+    step = value(pairs["max_step"], path, "max_step")
+    if not 0 < step < 1 / (2 * ORDER * carrier):
+        raise WaveformError(f"{path}: max_step = {step:g} s does not resolve {ORDER * carrier:g} Hz")
+    return Search(int(band), carrier, tuple(tests), simulated, predicted, step)
 
 
 def bounds(time, start, stop):
@@ -216,6 +239,13 @@ def edge(search, verdicts, side, resolution=RESOLUTION):
     return search.carrier + side * inside
 
 
+def trapezoidal(frequency, step):
+    """A resonance that the trapezoidal rule with this longest step reads at frequency, where it lies (Hz)."""
+    if not 0 < frequency * step < 0.5:
+        raise WaveformError(f"no trapezoidal correction of {frequency:g} Hz at a step of {step:g} s")
+    return math.tan(math.pi * frequency * step) / (math.pi * step)
+
+
 def figures(search, waves, resolution=RESOLUTION):
     """{name: value} to print. Where no band or no lock at the carrier is found the range is 0 and no edge is given.
 
@@ -234,10 +264,16 @@ def figures(search, waves, resolution=RESOLUTION):
         found["simulated_ns"] = search.simulated * 1e9
     if not all(carrier):
         return {**found, "range_pct": 0.0}
-    low, high = (ORDER * edge(search, verdicts, side, resolution) for side in (-1, 1))
+    # The trapezoidal rule runs the ring slow, so the window that the transient finds lies low by that much
+    read_low, read_high = (ORDER * edge(search, verdicts, side, resolution) for side in (-1, 1))
+    low, high = trapezoidal(read_low, search.step), trapezoidal(read_high, search.step)
     disagree = sum(locked != test.locked_in_deck for test, locked in zip(search.tests, slices))
-    return {**found, "range_pct": 200 * (high - low) / (high + low), "f_low_ghz": low / 1e9,
-            "f_high_ghz": high / 1e9, "deck_disagrees": disagree}
+    found.update({"range_pct": 200 * (high - low) / (high + low), "f_low_ghz": low / 1e9, "f_high_ghz": high / 1e9,
+                  "f_low_read_ghz": read_low / 1e9, "f_high_read_ghz": read_high / 1e9, "deck_disagrees": disagree})
+    for side, name in ((-1, "predicted_low_ghz"), (1, "predicted_high_ghz")):
+        if side in search.predicted:
+            found[name] = ORDER * (search.carrier + side * search.predicted[side]) / 1e9
+    return found
 
 
 def measure(search_path, waves_path, resolution=RESOLUTION):

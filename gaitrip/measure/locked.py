@@ -82,7 +82,7 @@ def figures(record, waves):
     if 0 < stop - waves.time[-1] <= (waves.time[-1] - waves.time[-2]) / 2:
         stop = waves.time[-1]
     tests = [lock.drift(waves.time, waves.signals[name], waves.signals["vin"], frequency, ORDER, start, stop,
-                        SLICE_PERIODS) for name in ("vi", "vq")]
+                        SLICE_PERIODS, lock.drift_limit(stop - start)) for name in ("vi", "vq")]
     if not all(test.locked for test in tests):
         return {"in_lock": 0}
     i, q = (spectrum.spectrum(waves, name, frequency, start, stop) for name in ("vi", "vq"))

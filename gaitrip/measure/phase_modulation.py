@@ -97,8 +97,8 @@ def figures(record, rate, waves, depth=None):
     signals = {name: waves.signals[name][first:last] for name in COLUMNS}
 
     # Lock
-    tests = [lock.drift(time, signals[name], signals["vin"], frequency, ORDER, start, stop, LOCK_PERIODS)
-             for name in ("vi", "vq")]
+    tests = [lock.drift(time, signals[name], signals["vin"], frequency, ORDER, start, stop, LOCK_PERIODS,
+                        lock.drift_limit(stop - start)) for name in ("vi", "vq")]
     if not all(test.locked for test in tests):
         return {"in_lock": 0}
 

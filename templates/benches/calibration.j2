@@ -21,6 +21,8 @@
   let cal_dir = 0
   let cal_drift = 1e9
   let cal_alive = 0
+  let cal_sum = 0
+  let cal_psi = 0
 {% if origin %}
   let cal_k = ceil((cal_start - {{ origin }}) * cal_fin - 1e-6)
 {% else %}
@@ -59,7 +61,11 @@
       let cal_high = cal_phase_now
     end
     let cal_phase_last = cal_phase_now
+    let cal_sum = cal_sum + cal_phase_now
     let cal_j = cal_j + 1
+  end
+  if cal_j gt 0
+    let cal_psi = cal_sum / cal_j
   end
 * A ring too slow to fit the count in the watch still needs fewer codes
   let cal_span = -1
@@ -103,8 +109,11 @@
   end
 {% endmacro %}
 
-{% macro search(probe, nominal, top, expected, jump, limit, record) %}
-* Calibration: from code {{ nominal }}, at most {{ limit }} steps, codes 0 to {{ top }}
+{% macro search(probe, nominal, top, first, last, jump, limit, record) %}
+* Calibration: from code {{ nominal }}, at most {{ limit }} steps, codes 0 to {{ top }}.
+* Each end is probed one code past where the run of locked codes {{ first }} to {{ last }}
+* (moved with the first locked code found) expects it, then at the end itself,
+* and the search widens or narrows from there only where the end is not found.
 let cal_code = {{ nominal }}
 let cal_steps = 0
 let cal_stage = 0
@@ -114,6 +123,7 @@ let cal_first = -1
 let cal_last = -1
 let cal_near = 0
 let cal_far = 0
+let cal_shift = 0
 let cal_band = -1
 echo "calibration from code {{ nominal }}" > {{ record }}
 while cal_stage lt 3
@@ -129,10 +139,14 @@ while cal_stage lt 3
     if cal_locked eq 1
       let cal_first = cal_code
       let cal_last = cal_code
+      let cal_shift = cal_code - {{ nominal }}
       let cal_near = cal_code
       let cal_far = cal_above
       let cal_stage = 1
-      let cal_code = cal_near + {{ expected // 2 }}
+      let cal_code = {{ last + 1 }} + cal_shift
+      if cal_code le cal_near
+        let cal_code = cal_near + 1
+      end
       if cal_code ge cal_far
         let cal_code = cal_far - 1
       end
@@ -164,13 +178,19 @@ while cal_stage lt 3
     end
   else
     if cal_stage eq 1
-* Upper end: cal_near locks, cal_far does not (or lies past the top code)
+* Upper end: cal_near locks, cal_far does not (or lies past the top code).
+* Past a locked code the search widens by one; under an unlocked one it
+* takes the code below, or halves a gap of more than three codes.
       if cal_locked eq 1
         let cal_near = cal_code
         let cal_code = cal_near + 1
       else
         let cal_far = cal_code
-        let cal_code = floor((cal_near + cal_far) / 2)
+        if cal_far - cal_near le 3
+          let cal_code = cal_far - 1
+        else
+          let cal_code = floor((cal_near + cal_far + 1) / 2)
+        end
       end
     else
 * Lower end: cal_near locks, cal_far does not (or lies under code 0)
@@ -179,7 +199,11 @@ while cal_stage lt 3
         let cal_code = cal_near - 1
       else
         let cal_far = cal_code
-        let cal_code = floor((cal_near + cal_far + 1) / 2)
+        if cal_near - cal_far le 3
+          let cal_code = cal_far + 1
+        else
+          let cal_code = floor((cal_near + cal_far) / 2)
+        end
       end
     end
   end
@@ -189,7 +213,7 @@ while cal_stage lt 3
     let cal_stage = 2
     let cal_near = cal_first
     let cal_far = cal_below
-    let cal_code = cal_last - {{ expected - 1 }}
+    let cal_code = {{ first - 1 }} + cal_shift
     if cal_code ge cal_near
       let cal_code = cal_near - 1
     end

@@ -1,6 +1,7 @@
 * lock: the tripler's lock window at its calibrated band, edge by edge
 * rendered from templates/benches/lock.sp.j2 by blocks/tripler/benches.py
 {% from "benches/calibration.j2" import apply_code, search, step_test, lock_test %}
+{% from "benches/fit.j2" import adler_fit %}
 
 .param fin={{ fin }} vinj={{ vinj }}
 
@@ -53,6 +54,20 @@ Ikick   0     loip  pulse(0 {{ kick_a }} {{ kick_at }} 5p 5p 10p 1)
   alter @vinn[sin] = [ 0 $&cal_minus $&cal_fin 0 0 $&cal_phase ]
 {% endmacro %}
 
+{# Every full test of an edge starts from {{ settle }} s at the carrier, where
+   the ring locks at once, and jumps from there. Near the edge the verdict
+   otherwise depends on the test before: pulling in from a slip takes longer
+   than the settle, and a ring stepped from a locked neighbour can still ring
+   at a few hundred MHz at the end of the watch. #}
+{% macro approach() %}
+  let edge_target = cal_new
+  let cal_new = cal_carrier
+{{ retune() }}  let cal_now = cal_now + {{ settle }}
+  stop when time = $&cal_now
+  resume
+  let cal_new = edge_target
+{{ retune() }}{% endmacro %}
+
 {% macro full_test(side) %}
 * Full test: {{ full_settle }} s settle, then {{ full_watch }} s watched
   let cal_start = cal_now + {{ full_settle }}
@@ -62,57 +77,94 @@ Ikick   0     loip  pulse(0 {{ kick_a }} {{ kick_at }} 5p 5p 10p 1)
   let vi = {{ output }}
 {{ lock_test(full_limit, full_crossings, full_periods, record, "cal_origin") }}
   let edge_tests = edge_tests + 1
-  echo "full = $&cal_fin side = {{ side }} start = $&cal_start stop = $&cal_now locked = $&cal_locked" >> {{ record }}
+  echo "full = $&cal_fin side = {{ side }} start = $&cal_start stop = $&cal_now locked = $&cal_locked psi = $&cal_psi" >> {{ record }}
+{% endmacro %}
+
+{% macro short_step(side) %}
+  let cal_new = cal_carrier + {{ side }} * edge_at
+{{ retune() }}  let cal_start = cal_now + {{ settle }}
+  let cal_now = cal_start + {{ watch }}
+  stop when time = $&cal_now
+  resume
+{{ step_test(limit, sweep_crossings, sweep_periods, rewatch, watch, record, output, "cal_origin") }}
+  let edge_at = abs(cal_fin - cal_carrier)
+  let edge_sweeps = edge_sweeps + 1
+  echo "sweep = $&cal_fin side = {{ side }} locked = $&cal_locked" >> {{ record }}
 {% endmacro %}
 
 {% macro edge(side) %}
-* Edge on side {{ side }}: a coarse sweep with the calibration's short test
-* brackets it, then full tests bisect it from the locked side. The ring is
-* first held {{ settle }} s at the carrier, where it locks.
+* Edge on side {{ side }}: the calibration's short test brackets it from two
+* steps inside the start, outward in steps of {{ sweep_step }} of the carrier that
+* double after every {{ sweep_run }}th, or inward in steps that double each time,
+* and full tests bisect it from the locked side.
   let cal_new = cal_carrier
-{{ retune() }}  let cal_now = cal_now + {{ settle }}
-  stop when time = $&cal_now
-  resume
+  if cal_locked eq 0
+{{ retune() }}    let cal_now = cal_now + {{ settle }}
+    stop when time = $&cal_now
+    resume
+  end
   let edge_tests = 0
-  let edge_inside = 0
-  let edge_k = 1
+  let edge_sweeps = 0
+  let edge_inside = edge_known
+  let edge_outside = edge_beyond
+  let edge_lit = edge_inside
+  let edge_step = {{ sweep_step }} * cal_carrier
+  let edge_at = edge_start - 2 * edge_step
+  if edge_at le edge_inside
+    let edge_at = edge_inside + edge_step
+  end
+* A fit point that did not lock brackets the edge already
+  if edge_outside ge 0
+    let edge_at = -1
+  end
   let edge_done = 0
   while edge_done eq 0
-    let edge_outside = -1
-    while edge_k le {{ sweep_steps }}
-      let cal_new = cal_carrier * (1 + {{ side }} * edge_k * {{ sweep_step }})
-{{ retune() }}      let cal_start = cal_now + {{ settle }}
-      let cal_now = cal_start + {{ watch }}
-      stop when time = $&cal_now
-      resume
-{{ step_test(limit, sweep_crossings, sweep_periods, rewatch, watch, record, output, "cal_origin") }}
-      echo "sweep = $&cal_fin side = {{ side }} locked = $&cal_locked" >> {{ record }}
-      if cal_locked eq 0
-        let edge_outside = abs(cal_fin - cal_carrier)
-        break
+    let edge_run = 0
+    while (edge_sweeps lt {{ sweep_steps }}) & (edge_at gt edge_inside) & (edge_at lt {{ reach }} * cal_carrier)
+{{ short_step(side) }}
+      if cal_locked eq 1
+        let edge_lit = edge_at
+        if edge_outside ge 0
+          break
+        end
+        let edge_run = edge_run + 1
+        if edge_run eq {{ sweep_run }}
+          let edge_step = 2 * edge_step
+          let edge_run = 0
+        end
+        let edge_at = edge_at + edge_step
+      else
+        let edge_outside = edge_at
+        if edge_lit gt edge_inside
+          break
+        end
+        let edge_at = edge_at - edge_step
+        let edge_step = 2 * edge_step
       end
-      let edge_k = edge_k + 1
     end
     if edge_outside lt 0
-      echo "no unlocked step within {{ sweep_steps }} sweep steps on side {{ side }}" >> {{ record }}
+      echo "no unlocked test within {{ reach }} of the carrier on side {{ side }}" >> {{ record }}
       break
     end
+    if edge_lit lt edge_inside
+      let edge_lit = edge_inside
+    end
 * The last step that the short test passed must pass the full test too
-    let edge_candidate = edge_outside - cal_carrier * {{ sweep_step }}
+    let edge_candidate = edge_lit
     while (edge_candidate gt edge_inside) & (edge_tests lt {{ full_tests }})
       let cal_new = cal_carrier + {{ side }} * edge_candidate
-{{ retune() }}{{ full_test(side) }}
+{{ approach() }}{{ full_test(side) }}
       if cal_locked eq 1
-        let edge_inside = edge_candidate
+        let edge_inside = abs(cal_fin - cal_carrier)
         break
       end
-      let edge_outside = edge_candidate
-      let edge_candidate = edge_candidate - cal_carrier * {{ sweep_step }}
+      let edge_outside = abs(cal_fin - cal_carrier)
+      let edge_candidate = edge_candidate - {{ sweep_step }} * cal_carrier
     end
     let edge_confirmed = 0
-    while (edge_outside - edge_inside gt {{ resolution_hz }}) & (edge_tests lt {{ full_tests }})
+    while (edge_outside - edge_inside gt {{ resolution_hz * 1.000001 }}) & (edge_tests lt {{ full_tests }})
       let cal_new = cal_carrier + {{ side }} * (edge_inside + edge_outside) / 2
-{{ retune() }}{{ full_test(side) }}
+{{ approach() }}{{ full_test(side) }}
       if cal_locked eq 1
         let edge_inside = abs(cal_fin - cal_carrier)
       else
@@ -120,9 +172,9 @@ Ikick   0     loip  pulse(0 {{ kick_a }} {{ kick_at }} 5p 5p 10p 1)
         let edge_confirmed = 1
       end
     end
-* Where every bisection step locked, the sweep's unlocked step is tested in
-* full. A ring still pulling in near the edge can fail the short test, and
-* where this step locks the sweep goes on beyond it.
+* Where no full test came out unlocked, the short test's unlocked step is
+* tested in full. A ring still pulling in near the edge can fail the short
+* test, and where this step locks the sweep goes on beyond it.
     if edge_confirmed eq 1
       let edge_done = 1
     else
@@ -130,16 +182,19 @@ Ikick   0     loip  pulse(0 {{ kick_a }} {{ kick_at }} 5p 5p 10p 1)
         break
       end
       let cal_new = cal_carrier + {{ side }} * edge_outside
-{{ retune() }}{{ full_test(side) }}
+{{ approach() }}{{ full_test(side) }}
       if cal_locked eq 1
-        let edge_inside = edge_outside
-        let edge_k = edge_k + 1
+        let edge_inside = abs(cal_fin - cal_carrier)
+        let edge_lit = edge_inside
+        let edge_step = {{ sweep_step }} * cal_carrier
+        let edge_at = edge_inside + edge_step
+        let edge_outside = -1
       else
         let edge_done = 1
       end
     end
   end
-  echo "edge side = {{ side }} inside = $&edge_inside outside = $&edge_outside tests = $&edge_tests" >> {{ record }}
+  echo "edge side = {{ side }} inside = $&edge_inside outside = $&edge_outside tests = $&edge_tests sweeps = $&edge_sweeps" >> {{ record }}
 {% endmacro %}
 
 .control
@@ -156,16 +211,66 @@ let cal_phase = 0
 let cal_origin = 0
 let cal_vdd = @vdd[dc]
 let cal_now = 0
-{{ search(probe, nominal, top, expected, jump, steps, record) }}
+{{ search(probe, nominal, top, first, last, jump, steps, record) }}
 echo "fin = $&cal_fin" >> {{ record }}
+echo "max_step = {{ max_step }}" >> {{ record }}
 if cal_band ge 0
-* The window at the band: the carrier in full, then each edge
+* The window at the band: the carrier in full, then the fit's two other points
   let cal_code = cal_band
 {{ apply_code(bits) }}  let edge_tests = 0
   let cal_first = cal_now + {{ full_settle }} - {{ margin }}
 {{ full_test(0) }}
   if cal_locked eq 1
+    let fit_pc = cal_psi
+    let fit_d = {{ grid }} * floor({{ fit_offset }} * cal_carrier / {{ grid }} + 0.5)
+    let cal_new = cal_carrier - fit_d
+{{ retune() }}{{ full_test(-1) }}
+    let fit_lkn = cal_locked
+    let fit_pmn = cal_psi - 2 * pi * floor((cal_psi - fit_pc) / (2 * pi) + 0.5)
+    let cal_new = cal_carrier + fit_d
+{{ retune() }}{{ full_test(1) }}
+    let fit_lkp = cal_locked
+    let fit_pmp = cal_psi - 2 * pi * floor((cal_psi - fit_pc) / (2 * pi) + 0.5)
+* Fit through the three where all lock
+    let fit_ok = 0
+    let fit_x0 = 0
+    let fit_fl = 0
+    if fit_lkn + fit_lkp eq 2
+      let fit_x1 = -fit_d
+      let fit_p1 = fit_pmn
+      let fit_x2 = 0
+      let fit_p2 = fit_pc
+      let fit_x3 = fit_d
+      let fit_p3 = fit_pmp
+{{ adler_fit(fit_floor, record) }}
+    end
+* The search starts from the window that tt gives, as this step reads it. The
+* fit's edges are recorded beside it, as the ring's phase is not Adler-shaped
+* near the carrier.
+    let edge_low = {{ start_low }} * cal_carrier
+    let edge_high = {{ start_high }} * cal_carrier
+    if fit_ok eq 1
+      let fit_low = fit_fl - fit_x0
+      let fit_high = fit_fl + fit_x0
+      echo "fit edges low = $&fit_low high = $&fit_high" >> {{ record }}
+    end
+    let edge_start = edge_high
+    let edge_known = fit_d
+    let edge_beyond = -1
+    if fit_lkp eq 0
+      let edge_known = 0
+      let edge_beyond = fit_d
+    end
+    echo "start side = 1 offset = $&edge_start" >> {{ record }}
 {{ edge(1) }}
+    let edge_start = edge_low
+    let edge_known = fit_d
+    let edge_beyond = -1
+    if fit_lkn eq 0
+      let edge_known = 0
+      let edge_beyond = fit_d
+    end
+    echo "start side = -1 offset = $&edge_start" >> {{ record }}
 {{ edge(-1) }}
   end
   echo "simulated = $&cal_now" >> {{ record }}

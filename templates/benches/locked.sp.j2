@@ -58,16 +58,23 @@ let cal_fin = cal_parts[2]
 {% endif %}
 let cal_vdd = @vdd[dc]
 let cal_now = 0
-{{ search(probe, nominal, top, expected, jump, steps, record) }}
+{{ search(probe, nominal, top, first, last, jump, steps, record) }}
 echo "fin = $&cal_fin" >> {{ record }}
 {% if modulation %}
 echo "modulation = {{ modulation }}" >> {{ record }}
 echo "depth = {{ depth }}" >> {{ record }}
 {% endif %}
 if cal_band ge 0
-* Measurement: the band, a settle of {{ final_settle }} s, and the watch of {{ final_watch }} s
+* Measurement: the band, a settle of {{ final_settle }} s, and the watch of {{ final_watch }} s.
+* The calibration saw the band lock. Where its last step did not lock, the ring
+* pulls in from an unlocked code, and the settle gains one watch of {{ watch }} s.
   let cal_code = cal_band
-{{ apply_code(bits) }}  let cal_start = cal_now + {{ final_settle }}
+  let cal_settle = {{ final_settle }}
+  if cal_locked eq 0
+    let cal_settle = cal_settle + {{ watch }}
+  end
+  echo "settle = $&cal_settle" >> {{ record }}
+{{ apply_code(bits) }}  let cal_start = cal_now + cal_settle
   let cal_now = cal_start + {{ final_watch }}
   stop when time = $&cal_now
   resume

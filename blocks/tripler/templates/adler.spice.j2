@@ -17,7 +17,17 @@ Bthird  third vss   v = 3 * v(unit, vss) - 4 * v(unit, vss) * v(unit, vss) * v(u
 * the injection, whose slow part is omega_L sin(3 theta - phi).
 Bcos    cosphi vss  v = cos({{ omega_r }} * time) * v(xc, vss) - sin({{ omega_r }} * time) * v(xs, vss)
 Bsin    sinphi vss  v = sin({{ omega_r }} * time) * v(xc, vss) + cos({{ omega_r }} * time) * v(xs, vss)
-Brate   rate  vss   v = {{ offset_grad }} + ({{ centre_code }} - v(code, vss)) * {{ step_grad }} + {{ injection_grad }} * v(third, vss) * v(cosphi, vss)
+Bturn   turned vss  v = {{ cos_phase }} * v(cosphi, vss) - {{ sin_phase }} * v(sinphi, vss)
+{% if skew %}
+* Slow part of the injection term, sin(3 theta - phi - phase), through a 3 GHz
+* low-pass that takes out its 60 GHz line, sets the lock strength
+Bslow   slow  vss   v = 2 * v(third, vss) * v(turned, vss)
+Rslow   slow  slowf 1k
+Cslow   slowf vss   53f
+Brate   rate  vss   v = {{ offset_grad }} + ({{ centre_code }} - v(code, vss)) * {{ step_grad }} + {{ injection_grad }} * v(third, vss) * v(turned, vss) * (1 + {{ skew }} * v(slowf, vss))
+{% else %}
+Brate   rate  vss   v = {{ offset_grad }} + ({{ centre_code }} - v(code, vss)) * {{ step_grad }} + {{ injection_grad }} * v(third, vss) * v(turned, vss)
+{% endif %}
 Cxc     xc    vss   1p
 Cxs     xs    vss   1p
 Bxc     vss   xc    i = 1m * (-v(rate, vss) * v(xs, vss)) + 1p * {{ pull }} * (1 - v(xc, vss) * v(xc, vss) - v(xs, vss) * v(xs, vss)) * v(xc, vss)

@@ -1,4 +1,4 @@
-* freerun: free-running frequency, swing and I/Q sense of the tripler at every band code
+* freerun: free-running frequency, swing and I/Q sense of the tripler at band code{{ "s" if codes | length > 1 }} {{ codes | join(", ") }}
 * rendered from blocks/tripler/templates/freerun.sp.j2 by blocks/tripler/benches.py
 
 .param code={{ nominal }}

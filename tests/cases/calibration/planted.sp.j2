@@ -28,6 +28,6 @@ compose planted_locked     values ({{ locked | join(") (") }})
 compose planted_dir        values ({{ direction | join(") (") }})
 compose planted_rejection  values ({{ rejection | join(") (") }})
 
-{{ search(probe, nominal, top, expected, jump, steps, record) }}
+{{ search(probe, nominal, top, first, last, jump, steps, record) }}
 .endc
 .end

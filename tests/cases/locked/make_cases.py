@@ -78,8 +78,9 @@ def slip(ps):
 CASES = {
     "locked":       Case(LOCKED_I, LOCKED_Q, COLLECTORS),
     "slip":         Case(LOCKED_I, LOCKED_Q, COLLECTORS, slip),
-    "drift_under":  Case(LOCKED_I, LOCKED_Q, COLLECTORS, ramp(0.097)),
-    "drift_over":   Case(LOCKED_I, LOCKED_Q, COLLECTORS, ramp(0.103)),
+    # The lock test allows 0.1 rad per 9 ns, 0.0156 rad over this 1.4 ns watch
+    "drift_under":  Case(LOCKED_I, LOCKED_Q, COLLECTORS, ramp(0.0126)),
+    "drift_over":   Case(LOCKED_I, LOCKED_Q, COLLECTORS, ramp(0.0186)),
     "unequal_i":    Case(LARGE, quadrature(SMALL), CROSS_HIGH),
     "unequal_q":    Case(SMALL, quadrature(LARGE), LIMITER_HIGH),
 }

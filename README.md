@@ -54,11 +54,11 @@ The tripler exists as a schematic only, rendered by `blocks/tripler/netlist.py` 
 | LOIP, LOIN | I output, stage 1 tank |
 | LOQP, LOQN | Q output, stage 2 tank, leading I by 90° |
 
-The tripler's benches are `freerun` (every band code, no injection), `locked`, `lock` and `pm`. The locked bench (`templates/benches/locked.sp.j2`) emulates the power-up calibration in the same transient: each step applies a band code, settles 2 ns and tests the lock over 1 ns, the search moves by the sign of the drift and ends on the middle code of the run of locked codes (the upper middle code for an even run), and the ring is then measured over a 9 ns watch after 5 ns of settling. Its post script, `gaitrip/measure/locked.py`, applies the lock test of the watch and prints only `in_lock = 0` where it fails.
+The tripler's benches are `freerun` (no injection; the nominal band code in sign-off, every code in `make crossings` and the sizing study), `locked`, `lock` and `pm`. The locked bench (`templates/benches/locked.sp.j2`) emulates the power-up calibration in the same transient. Each step applies a band code, settles 2 ns and tests the lock over 1 ns. The search starts at the nominal code, probes one code past each end of the run of locked codes that tt finds (codes 5 to 9) and then the end itself, moves both ends with the first locked code where the nominal one does not lock, and widens or narrows only where an end is not found there. It ends on the middle code of the run (the upper middle code for an even run). The ring is then settled 2 ns at that code, or 3 ns where the last step did not lock, and measured over a 5 ns watch. Its post script, `gaitrip/measure/locked.py`, applies the lock test of the watch, whose drift limit is 0.1 rad per 9 ns of watch, and prints only `in_lock = 0` where it fails.
 
-The lock bench (`templates/benches/lock.sp.j2`) runs the same calibration, tests the carrier in full (5 ns settle and a 9 ns watch, locked under 0.1 rad of drift), and then finds each edge in the same transient. The input frequency is moved with its phase held, on a 100 kHz grid. A sweep of 0.75 % steps with the calibration's short test brackets the edge, and full tests bisect it from the locked side to 0.05 % of the carrier, at most ten for each edge. Where every bisection step locks, the sweep's unlocked step is tested in full, and the sweep goes on where that step locks. Its post script, `gaitrip/measure/lock.py`, judges every full test again with the slice test of the locked bench. A test counts as locked only where both tests pass, and the edge printed is the last locked test with an unlocked one within 0.05 %. Where no band is found or the carrier does not lock, it prints `range_pct = 0` and no edge, and where the edge is not resolved it exits with an error.
+The lock bench (`templates/benches/lock.sp.j2`) runs the same calibration and tests the carrier in full (5 ns settle and a 9 ns watch, locked under 0.1 rad of drift). It then tests 0.4 % under and over the carrier in full, fits ψ = ψ0 + asin((f − f0)/f_L) to the locked phase of the three tests (`templates/benches/fit.j2`) and records the fit's edges. The fit does not predict this ring's edges (Section 5), so each edge search starts from the window that tt gives, 4.03 % under and 2.77 % over the carrier. The calibration's short test, in steps of 0.1 % of the carrier that double after every fourth step outward and after every step inward, brackets the edge, and full tests bisect it from the locked side to 0.05 % of the carrier, at most eight for each edge. Each full test starts from 2 ns at the carrier, because near an edge a test that follows a slip or a locked neighbour reads differently. Where no full test comes out unlocked, the short test's unlocked step is tested in full, and the sweep goes on where it locks. The input frequency is moved with its phase held, on a 100 kHz grid. The post script, `gaitrip/measure/lock.py`, judges every full test again with the slice test of the locked bench. A test counts as locked only where both tests pass, and the edge printed is the last locked test with an unlocked one within 0.05 %. Where no band is found or the carrier does not lock, it prints `range_pct = 0` and no edge, and where the edge is not resolved it exits with an error.
 
-The pm bench is the locked bench on an input whose phase is modulated by 0.05 rad at 50 MHz from the start, watched over one modulation period (20 ns) after the calibration and a 5 ns settle. Its post script, `gaitrip/measure/phase_modulation.py`, demodulates the input and each output against ideal carriers over slices of one input period and prints the ratio of their deviations at 50 MHz as `transfer_db`, the one of I and Q further from 20 log10(3). It refuses a record whose input deviation is more than 10 % off the depth that the bench wrote.
+The pm bench is the locked bench on an input whose phase is modulated by 0.05 rad at 100 MHz from the start, watched over one modulation period (10 ns) after the calibration and an 8 ns settle. Its post script, `gaitrip/measure/phase_modulation.py`, demodulates the input and each output against ideal carriers over slices of one input period and prints the ratio of their deviations at the modulation frequency as `transfer_db`, the one of I and Q further from 20 log10(3). It refuses a record whose input deviation is more than 10 % off the depth that the bench wrote.
 
 The planted lock-gate cases run the lock bench on an Adler-type phase model of the tripler (`blocks/tripler/adler.py`), which reads the band pins like the tripler and injects sin(3θ) of the input. Its window has the 6 % of the lock range row with one edge moved by 0.15 % of the centre, inward for the faults `lock_gate_low` and `lock_gate_high` and outward for the two cases of `tests/test_lock_gate.py`, which must read at least 6 %. The model raises its free-running frequency by the second-order pull of its 60 GHz term, ω_L²/(4ω), so that its edges are the ones asked for.
 
@@ -98,3 +98,37 @@ Every package in `requirements.txt` is served by PyPI under that name, so no sub
 `signoff run signoff/primitives.toml` judges the primitives against the locked specification `signoff/primitives.limits.toml`, and `signoff run signoff/tripler.toml` judges the tripler against `signoff/tripler.limits.toml`, on its schematic until it is drawn. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, each row with its reason. A reason that begins with `tool:` marks a place where signoff itself cannot serve the design, and the check of the project's own that stands in for it is named there.
 
 The locked files under `signoff/` are copies and are never edited. The pending list may only narrow the locked list, or add `tool:` rows. A cell that is not drawn yet stands on it as a row `NAME:*:CELL` under its configuration, because signoff finds nothing to judge in a cell without a layout.
+
+## 5 CI
+
+`.ci/run` installs what it uses on a fresh clone, runs `make` and `make test`, and prints `signoff/pending`. CI must end within 60 minutes on two cores. Most of it is the tripler's sign-off on the schematic, whose runs are listed in the table below with the counts of Section 8 of "gaitrip: 30 GHz Quadrature Injection-Locked Tripler on SG13G2". The simulated ns are those that the benches recorded in `signoff sim signoff/tripler.toml BENCH --schematic` (`--samples 40 --corner tt` for the mismatch samples) on the tree of commit BUDGET_COMMIT.
+
+| Run | Runs | ns each | ns | Plan |
+|---|---|---|---|---|
+| locked, tt, slow, fast | 3 | 23, 24, 25 | 72 | 60 |
+| locked, 40 mismatch samples at tt | 40 | 22 to 24 | 919 | 800 |
+| freerun at the nominal code | 3 | 4 | 12 | 12 |
+| lock, tt, slow, fast | 3 | 149, 201, 189 | 539 | 510 |
+| pm, tt, slow, fast | 3 | 34, 35, 36 | 105 | 105 |
+| tail_halved and ppf_resistor on the locked bench | 6 | 23 to 25 | 144 | 120 |
+| injection_shrunk on the lock bench | 3 | 219, 26, 224 | 469 | 510 |
+| lock_gate_low and lock_gate_high on the Adler model | 6 | 222, 235 | behavioural | |
+| Total of the transistor runs | | | 2 260 | 2 117 |
+
+The locked runs take 23 ns where the plan counts 20, because the calibration needs five steps of 3 ns at tt: the nominal code, one code past each end of the run and each end. A calibration step shorter than 3 ns was not tried. The lock runs at slow and fast take longer than at tt because their edges lie further from tt's window, where the search starts. The cost of one core per simulated ns at the 0.5 ps step was CORE_COST.
+
+The transient's longest step was studied with `make step-study` (`blocks/tripler/step_study.py`), which runs the locked and lock benches at 0.25, 0.5 and 1 ps at tt and fast and compares each with the 0.25 ps run: for locked, in_lock and band equal, I/Q error within 0.1°, each rejection within 0.5 dB, swing within 5 mV, core current within 0.02 mA and peak Vce within 5 mV; for lock, each edge within 0.05 % of the carrier after the correction f = tan(π f_read h)/(π h). The largest differences from the 0.25 ps run are given in the table below. The runs were made on the working tree of this work before its last change to the locked bench, which then settled 5 ns rather than 3 ns where the last calibration step did not lock.
+
+| Step | locked at tt | locked at fast | lock at tt | lock at fast |
+|---|---|---|---|---|
+| 0.5 ps | swing −2.1 mV, all within | swing −4.0 mV, reject_20g +0.47 dB, all within | edges within 0.003 GHz | edges within 0.015 GHz |
+| 1 ps | swing −13.1 mV, peak Vce −6.6 mV | I/Q +0.23°, swing −21.4 mV, core −0.052 mA | edges within 0.002 GHz | edges within 0.013 GHz |
+
+At 1 ps the lock bench held its edges at tt and fast, but `signoff sim signoff/tripler.toml lock --schematic` at slow with the step at 1 ps found no band in its calibration, where the 0.5 ps run locks at code 4. Both benches therefore keep 0.5 ps. The lock bench's post corrects each edge for the trapezoidal rule at that step (0.075 % at 30 GHz) and prints the edges as read beside them. The freerun bench does not correct its frequency.
+
+The CI times measured on a clean clone of commit CI_COMMIT are given in the table below.
+
+| Cores | `.ci/run` | Tripler spec and faults |
+|---|---|---|
+| 8 | CI_ALL | CI_ALL_TRIPLER |
+| 2 (`taskset -c 0,1`) | CI_TWO | CI_TWO_TRIPLER |
