@@ -244,7 +244,8 @@ def test_table_names_the_kept_step_or_the_failure():
     judged = judge(LOCKED_TOLERANCES, runs, STEPS, CORNERS)
     text = step_study.table(bench, runs, judged, STEPS, CORNERS, 0.5, "", "make step-study")
     assert "| 1 | fast | +0 pass |" in text and "+6 FAIL" in text
-    assert text.rstrip().endswith("Kept for sign-off: 0.5 ps, the longest step within every tolerance at tt, fast.")
+    assert text.rstrip().endswith("Longest step within every tolerance at tt, fast: 0.5 ps. The corners left out "
+                                  "of the study can still refuse it.")
 
     runs[(0.5, "tt")] = Run("locked", "tt", 0.5, failure="ngspice exited with code 1")
     judged = judge(LOCKED_TOLERANCES, runs, STEPS, CORNERS)

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# step_study.py            Longest transient step kept for sign-off
+# step_study.py            Longest transient step within tolerance
 # -----------------------------------------------------------------------------
 
 import argparse
@@ -440,8 +440,8 @@ def table(bench, runs, judged, steps, corners, kept, problem, command):
     if problem:
         lines.append(f"No step kept: {problem}")
     else:
-        lines.append(f"Kept for sign-off: {kept:g} ps, the longest step within every tolerance at "
-                     f"{', '.join(corners)}.")
+        lines.append(f"Longest step within every tolerance at {', '.join(corners)}: {kept:g} ps. The corners "
+                     f"left out of the study can still refuse it.")
     return "\n".join(lines) + "\n"
 
 
@@ -507,7 +507,7 @@ def main(argv=None):
     if problem:
         print(f"step_study: {chosen.name}: no step kept: {problem}", file=sys.stderr)
         return 1
-    print(f"{chosen.name}: step kept for sign-off {kept:g} ps (step = \"{kept:g}p\")")
+    print(f"{chosen.name}: longest step within tolerance at {', '.join(corners)} {kept:g} ps")
     return 0
 
 

@@ -115,7 +115,7 @@ The locked files under `signoff/` are copies and are never edited. The pending l
 | lock_gate_low and lock_gate_high on the Adler model | 6 | 222, 235 | behavioural | |
 | Total of the transistor runs | | | 2 260 | 2 117 |
 
-The locked runs take 23 ns where the plan counts 20, because the calibration needs five steps of 3 ns at tt: the nominal code, one code past each end of the run and each end. A calibration step shorter than 3 ns was not tried. The lock runs at slow and fast take longer than at tt because their edges lie further from tt's window, where the search starts. The cost of one core per simulated ns at the 0.5 ps step was CORE_COST.
+The locked runs take 23 ns where Section 8 counts 20, because the calibration needs five steps of 3 ns at tt: the nominal code, one code past each end of the run and each end. A calibration step shorter than 3 ns was not tried. The lock runs at slow and fast take longer than at tt because their edges lie further from tt's window, where the search starts. The cost of one core per simulated ns at the 0.5 ps step was CORE_COST.
 
 The transient's longest step was studied with `make step-study` (`blocks/tripler/step_study.py`), which runs the locked and lock benches at 0.25, 0.5 and 1 ps at tt and fast and compares each with the 0.25 ps run: for locked, in_lock and band equal, I/Q error within 0.1°, each rejection within 0.5 dB, swing within 5 mV, core current within 0.02 mA and peak Vce within 5 mV; for lock, each edge within 0.05 % of the carrier after the correction f = tan(π f_read h)/(π h). The largest differences from the 0.25 ps run are given in the table below. The runs were made on the working tree of this work before its last change to the locked bench, which then settled 5 ns rather than 3 ns where the last calibration step did not lock.
 
