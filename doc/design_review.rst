@@ -602,14 +602,21 @@ Findings H3 and H4 of the fourth review bear on this work, and the list gives
 the run or test that covers each. The figures come from ``signoff sim
 signoff/tripler.toml BENCH --schematic`` at tt, slow and fast, and with
 ``--samples 40`` at tt for the locked testbench, on the working tree that
-became commit STUDY_COMMIT. Each was compared with the same command on commit 296822e.
+became commit 1033535. The locked figures were compared with the same
+command on commit 296822e, and the lock and pm figures with the runs of
+``make crossings`` at tt, slow and fast that the sizing datasheet of commit
+96f97a4 gives (Section 7.8 there).
 
 * H3 is covered by the run count in Section 5 of the README, which gives every
   run of the tripler's sign-off with its simulated ns against the plan's count,
   the measured seconds of one core per ns, and the time of ``.ci/run`` on all
   cores and with ``taskset -c 0,1``. The maximum-step study
   (``make step-study``) ran the locked and lock testbenches at 0.25, 0.5 and
-  1 ps at tt and fast. STEP_RESULT The other minutes of the tripler's step (DRC,
+  1 ps at tt and fast. The locked testbench left its tolerances at 1 ps at both
+  corners (swing 13 and 21 mV low) and keeps 0.5 ps. The lock testbench held
+  its edges within 0.015 GHz at 1 ps at tt and fast, but at slow its
+  calibration found no band with a 1 ps step, so it keeps 0.5 ps too, and the
+  step is not the factor of 2 that Section 8 hoped for. The other minutes of the tripler's step (DRC,
   LVS, extraction) and the cost per ns of the split, extracted design cannot
   be measured before the layout exists, so the part of H3 that sets the counts
   from them stays with step 6.
@@ -642,11 +649,14 @@ Adler model a test that followed a slip read unlocked 0.07 % inside the edge,
 and at slow a test stepped from a locked neighbour passed 0.05 % further out
 than one that jumped from the carrier. The fit is kept as a record at 28 ns a
 run. Its points lie inside the window of the injection_shrunk copy at tt
-(0.66 % under and 0.89 % over the carrier). At fast that copy's window runs
+(0.55 % under and 0.92 % over the carrier). At fast that copy's window runs
 from 1.48 % under to 0.20 % over, so its upper point does not lock and
-brackets that edge by itself.
+brackets that edge by itself. Where the first short test of an edge slips, the
+window is narrower than tt's, and the search moves to the fit's edge, which on
+the injection_shrunk copy at tt lay within 0.05 % (low) and 0.3 % (high) of
+the edges found.
 
-The comparisons with the testbenches of commit 296822e are listed below.
+The comparisons with the testbenches as they stood are listed below.
 
 * Locked, 40 samples at tt: in_lock and band equal in every sample, and the
   largest differences are 0.020° of I/Q error, 0.036 dB of 10 GHz and

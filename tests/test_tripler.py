@@ -272,9 +272,9 @@ def test_lock_deck_bounds_its_search_and_fits_its_counts():
                       + 2 * (values["settle"] + values["sweep_steps"] * short
                              + values["full_tests"] * (values["settle"] + full)))
 
-    # Fit points inside the window of the injection_shrunk copy at tt (lock bench at 296822e with
-    # the patch: 0.66 % under and 0.89 % over the carrier), and the search's start from tt's window
-    assert values["fit_offset"] < 0.0066 - values["sweep_step"]
+    # Fit points inside the window of the injection_shrunk copy at tt (this lock bench on the
+    # patched copy: 0.55 % under and 0.92 % over the carrier), and the search's start from tt's window
+    assert values["fit_offset"] < 0.0055 - values["sweep_step"]
     assert 0 < values["prior_high"] < values["reach"] and 0 < values["prior_low"] < values["reach"]
 
     # Both inputs move together, with their phase held, on the grid that six digits carry

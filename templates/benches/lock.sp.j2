@@ -138,8 +138,18 @@ Ikick   0     loip  pulse(0 {{ kick_a }} {{ kick_at }} 5p 5p 10p 1)
         if edge_lit gt edge_inside
           break
         end
-        let edge_at = edge_at - edge_step
-        let edge_step = 2 * edge_step
+* A first step that slips puts the window inside tt's, where the fit, closer
+* to Adler's shape on a narrow window, gives the next step
+        if (edge_sweeps eq 1) & (edge_fit gt edge_inside) & (edge_fit lt edge_at)
+          let edge_outside = -1
+          let edge_at = edge_fit - edge_step
+          if edge_at lt edge_inside + edge_step
+            let edge_at = edge_inside + edge_step
+          end
+        else
+          let edge_at = edge_at - edge_step
+          let edge_step = 2 * edge_step
+        end
       end
     end
     if edge_outside lt 0
@@ -255,6 +265,10 @@ if cal_band ge 0
       echo "fit edges low = $&fit_low high = $&fit_high" >> {{ record }}
     end
     let edge_start = edge_high
+    let edge_fit = -1
+    if fit_ok eq 1
+      let edge_fit = fit_high
+    end
     let edge_known = fit_d
     let edge_beyond = -1
     if fit_lkp eq 0
@@ -264,6 +278,10 @@ if cal_band ge 0
     echo "start side = 1 offset = $&edge_start" >> {{ record }}
 {{ edge(1) }}
     let edge_start = edge_low
+    let edge_fit = -1
+    if fit_ok eq 1
+      let edge_fit = fit_low
+    end
     let edge_known = fit_d
     let edge_beyond = -1
     if fit_lkn eq 0

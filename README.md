@@ -56,7 +56,7 @@ The tripler exists as a schematic only, rendered by `blocks/tripler/netlist.py` 
 
 The tripler's benches are `freerun` (no injection; the nominal band code in sign-off, every code in `make crossings` and the sizing study), `locked`, `lock` and `pm`. The locked bench (`templates/benches/locked.sp.j2`) emulates the power-up calibration in the same transient. Each step applies a band code, settles 2 ns and tests the lock over 1 ns. The search starts at the nominal code, probes one code past each end of the run of locked codes that tt finds (codes 5 to 9) and then the end itself, moves both ends with the first locked code where the nominal one does not lock, and widens or narrows only where an end is not found there. It ends on the middle code of the run (the upper middle code for an even run). The ring is then settled 2 ns at that code, or 3 ns where the last step did not lock, and measured over a 5 ns watch. Its post script, `gaitrip/measure/locked.py`, applies the lock test of the watch, whose drift limit is 0.1 rad per 9 ns of watch, and prints only `in_lock = 0` where it fails.
 
-The lock bench (`templates/benches/lock.sp.j2`) runs the same calibration and tests the carrier in full (5 ns settle and a 9 ns watch, locked under 0.1 rad of drift). It then tests 0.4 % under and over the carrier in full, fits ψ = ψ0 + asin((f − f0)/f_L) to the locked phase of the three tests (`templates/benches/fit.j2`) and records the fit's edges. The fit does not predict this ring's edges (Section 5), so each edge search starts from the window that tt gives, 4.03 % under and 2.77 % over the carrier. The calibration's short test, in steps of 0.1 % of the carrier that double after every fourth step outward and after every step inward, brackets the edge, and full tests bisect it from the locked side to 0.05 % of the carrier, at most eight for each edge. Each full test starts from 2 ns at the carrier, because near an edge a test that follows a slip or a locked neighbour reads differently. Where no full test comes out unlocked, the short test's unlocked step is tested in full, and the sweep goes on where it locks. The input frequency is moved with its phase held, on a 100 kHz grid. The post script, `gaitrip/measure/lock.py`, judges every full test again with the slice test of the locked bench. A test counts as locked only where both tests pass, and the edge printed is the last locked test with an unlocked one within 0.05 %. Where no band is found or the carrier does not lock, it prints `range_pct = 0` and no edge, and where the edge is not resolved it exits with an error.
+The lock bench (`templates/benches/lock.sp.j2`) runs the same calibration and tests the carrier in full (5 ns settle and a 9 ns watch, locked under 0.1 rad of drift). It then tests 0.4 % under and over the carrier in full, fits ψ = ψ0 + asin((f − f0)/f_L) to the locked phase of the three tests (`templates/benches/fit.j2`) and records the fit's edges. The fit does not predict this ring's edges (`misses:lock_fit` on the pending list), so each edge search starts from the window that tt gives, 3.97 % under and 2.85 % over the carrier once corrected for the step, which the 0.5 ps step reads at 4.03 % and 2.77 %. The calibration's short test, in steps of 0.1 % of the carrier that double after every fourth step outward and after every step inward, brackets the edge. Where its first step slips, the window is narrower than tt's, and the search moves to the fit's edge, which lies closer on a narrow window. Full tests then bisect the edge from the locked side to 0.05 % of the carrier, at most eight for each edge. Each full test starts from 2 ns at the carrier, because near an edge a test that follows a slip or a locked neighbour reads differently. Where no full test comes out unlocked, the short test's unlocked step is tested in full, and the sweep goes on where it locks. The input frequency is moved with its phase held, on a 100 kHz grid. The post script, `gaitrip/measure/lock.py`, judges every full test again with the slice test of the locked bench. A test counts as locked only where both tests pass, and the edge printed is the last locked test with an unlocked one within 0.05 %. Where no band is found or the carrier does not lock, it prints `range_pct = 0` and no edge, and where the edge is not resolved it exits with an error.
 
 The pm bench is the locked bench on an input whose phase is modulated by 0.05 rad at 100 MHz from the start, watched over one modulation period (10 ns) after the calibration and an 8 ns settle. Its post script, `gaitrip/measure/phase_modulation.py`, demodulates the input and each output against ideal carriers over slices of one input period and prints the ratio of their deviations at the modulation frequency as `transfer_db`, the one of I and Q further from 20 log10(3). It refuses a record whose input deviation is more than 10 % off the depth that the bench wrote.
 
@@ -111,9 +111,9 @@ The locked files under `signoff/` are copies and are never edited. The pending l
 | lock, tt, slow, fast | 3 | 149, 201, 189 | 539 | 510 |
 | pm, tt, slow, fast | 3 | 34, 35, 36 | 105 | 105 |
 | tail_halved and ppf_resistor on the locked bench | 6 | 23 to 25 | 144 | 120 |
-| injection_shrunk on the lock bench | 3 | 219, 26, 224 | 469 | 510 |
+| injection_shrunk on the lock bench | 3 | 251, 26, 224 | 501 | 510 |
 | lock_gate_low and lock_gate_high on the Adler model | 6 | 222, 235 | behavioural | |
-| Total of the transistor runs | | | 2 260 | 2 117 |
+| Total of the transistor runs | | | 2 292 | 2 117 |
 
 The locked runs take 23 ns where Section 8 counts 20, because the calibration needs five steps of 3 ns at tt: the nominal code, one code past each end of the run and each end. A calibration step shorter than 3 ns was not tried. The lock runs at slow and fast take longer than at tt because their edges lie further from tt's window, where the search starts. The cost of one core per simulated ns at the 0.5 ps step was CORE_COST.
 
