@@ -619,7 +619,10 @@ command on commit 296822e, and the lock and pm figures with the runs of
   step is not the factor of 2 that Section 8 hoped for. The other minutes of the tripler's step (DRC,
   LVS, extraction) and the cost per ns of the split, extracted design cannot
   be measured before the layout exists, so the part of H3 that sets the counts
-  from them stays with step 6.
+  from them stays with step 6. On two cores the tripler's spec and faults
+  took 37.3 minutes in ``.ci/run`` on a clean clone of commit 2922942, down
+  from 52.7 minutes at f63cc7d but over the 28 minutes aimed at
+  (``misses:ci_budget``).
 * H4 is covered by the lock testbench's three full tests at the carrier and
   0.4 % of the carrier either side of it, and the fit of
   ψ = ψ0 + asin((f − f0)/f_L) to their locked phase

@@ -101,7 +101,7 @@ The locked files under `signoff/` are copies and are never edited. The pending l
 
 ## 5 CI
 
-`.ci/run` installs what it uses on a fresh clone, runs `make` and `make test`, and prints `signoff/pending`. CI must end within 60 minutes on two cores. Most of it is the tripler's sign-off on the schematic, whose runs are listed in the table below with the counts of Section 8 of "gaitrip: 30 GHz Quadrature Injection-Locked Tripler on SG13G2". The simulated ns are those that the benches recorded in `signoff sim signoff/tripler.toml BENCH --schematic` (`--samples 40 --corner tt` for the mismatch samples) on the tree of commit BUDGET_COMMIT.
+`.ci/run` installs what it uses on a fresh clone, runs `make` and `make test`, and prints `signoff/pending`. CI must end within 60 minutes on two cores. Most of it is the tripler's sign-off on the schematic, whose runs are listed in the table below with the counts of Section 8 of "gaitrip: 30 GHz Quadrature Injection-Locked Tripler on SG13G2". The simulated ns are those that the benches recorded in the sign-off of `.ci/run` on a clean clone of commit 2922942.
 
 | Run | Runs | ns each | ns | Plan |
 |---|---|---|---|---|
@@ -110,12 +110,12 @@ The locked files under `signoff/` are copies and are never edited. The pending l
 | freerun at the nominal code | 3 | 4 | 12 | 12 |
 | lock, tt, slow, fast | 3 | 149, 201, 189 | 539 | 510 |
 | pm, tt, slow, fast | 3 | 34, 35, 36 | 105 | 105 |
-| tail_halved and ppf_resistor on the locked bench | 6 | 23 to 25 | 144 | 120 |
+| tail_halved and ppf_resistor on the locked bench | 6 | 22 to 43 | 181 | 120 |
 | injection_shrunk on the lock bench | 3 | 251, 26, 224 | 501 | 510 |
-| lock_gate_low and lock_gate_high on the Adler model | 6 | 222, 235 | behavioural | |
-| Total of the transistor runs | | | 2 292 | 2 117 |
+| lock_gate_low and lock_gate_high on the Adler model | 6 | 209, 222 | behavioural | |
+| Total of the transistor runs | | | 2 329 | 2 117 |
 
-The locked runs take 23 ns where Section 8 counts 20, because the calibration needs five steps of 3 ns at tt: the nominal code, one code past each end of the run and each end. A calibration step shorter than 3 ns was not tried. The lock runs at slow and fast take longer than at tt because their edges lie further from tt's window, where the search starts. The cost of one core per simulated ns at the 0.5 ps step was CORE_COST.
+The locked runs take 23 ns where Section 8 counts 20, because the calibration needs five steps of 3 ns at tt: the nominal code, one code past each end of the run and each end. A calibration step shorter than 3 ns was not tried. The lock runs at slow and fast take longer than at tt because their edges lie further from tt's window, where the search starts. The halved tail slows the calibration at slow and fast. The wall time of each run from its deck to its post gave 1.43 s (locked), 1.59 s (lock) and 1.51 s (pm) of one core per simulated ns with two runs at once on two cores, and 1.52, 1.64 and 1.72 s with eight at once on eight, at the 0.5 ps step.
 
 The transient's longest step was studied with `make step-study` (`blocks/tripler/step_study.py`), which runs the locked and lock benches at 0.25, 0.5 and 1 ps at tt and fast and compares each with the 0.25 ps run: for locked, in_lock and band equal, I/Q error within 0.1°, each rejection within 0.5 dB, swing within 5 mV, core current within 0.02 mA and peak Vce within 5 mV; for lock, each edge within 0.05 % of the carrier after the correction f = tan(π f_read h)/(π h). The largest differences from the 0.25 ps run are given in the table below. The runs were made on the working tree of this work before its last change to the locked bench, which then settled 5 ns rather than 3 ns where the last calibration step did not lock.
 
@@ -126,9 +126,11 @@ The transient's longest step was studied with `make step-study` (`blocks/tripler
 
 At 1 ps the lock bench held its edges at tt and fast, but `signoff sim signoff/tripler.toml lock --schematic` at slow with the step at 1 ps found no band in its calibration, where the 0.5 ps run locks at code 4. Both benches therefore keep 0.5 ps. The lock bench's post corrects each edge for the trapezoidal rule at that step (0.075 % at 30 GHz) and prints the edges as read beside them. The freerun bench does not correct its frequency.
 
-The CI times measured on a clean clone of commit CI_COMMIT are given in the table below.
+The CI times measured on clean clones of commit 2922942 are given in the table below, beside those of commit f63cc7d, before this work.
 
-| Cores | `.ci/run` | Tripler spec and faults |
-|---|---|---|
-| 8 | CI_ALL | CI_ALL_TRIPLER |
-| 2 (`taskset -c 0,1`) | CI_TWO | CI_TWO_TRIPLER |
+| Cores | `.ci/run` | Tripler spec | Tripler faults | `.ci/run` at f63cc7d | Tripler spec and faults at f63cc7d |
+|---|---|---|---|---|---|
+| 8 | 1 283 s | 353 s | 702 s | 1 224 to 1 436 s | |
+| 2 (`taskset -c 0,1`) | 2 564 s | 1 356 s | 882 s | 3 397 s | 3 162 s |
+
+On two cores the tripler's spec and faults take 37.3 minutes, over the 28 minutes that this work aimed at (`misses:ci_budget`). An earlier run of commit 1033535 with the same benches took 1 242 s and 712 s there. The faults take about 700 s on any number of cores, because signoff runs a fault's three corners two at a time, so the two long lock runs of `injection_shrunk` (251 and 224 ns) follow one another.
