@@ -115,7 +115,10 @@ sizing: models
 
 # Outside CI: the locked and lock benches at three longest steps of the
 # transient, tt and fast, each table ending on the longest step within
-# tolerance of the 0.25 ps run. Three runs at once; pin them with taskset.
+# tolerance of the 0.25 ps run. Slow is left out: its runs end on a
+# convergence note that the study's log check refuses, and signoff sim found
+# no band there at 1 ps (README Section 5). Three runs at once; pin them with
+# taskset.
 STEP_STUDY := $(PYTHON) -m blocks.tripler.step_study --steps 0.25 0.5 1 --corners tt fast \
               --folder $(BUILD)/study/step --jobs 3
 

@@ -28,8 +28,8 @@ FREERUN = {"cell": "tripler", "nominal": DESIGN.nominal_code, "bits": DESIGN.ban
 # Locked ring: the calibration's steps of 2 ns settle and 1 ns watch, a lock
 # test of 0.3 rad over ten input periods, then 2 ns settle at the band, which
 # the calibration saw lock (3 ns where the last step slipped), and a 5 ns
-# watch. A step that drifts by less than
-# 2 rad (half a code) is watched once more. The search expects the run of
+# watch. A step that drifts by less than 2 rad (half a code) is watched once
+# more. The search expects the run of
 # locked codes 5 to 9 that tt finds (calibration record of the locked bench at
 # tt, signoff sim at 296822e) and probes one code past each end of it first.
 CALIBRATION = {"settle": 2e-9, "watch": 1e-9, "limit": 0.3, "crossings": 10, "periods": 27, "rewatch": 2.0,
@@ -99,7 +99,7 @@ def picoseconds(step):
 
 
 def longest_locked(values):
-    """Simulated time that bounds a locked or pm deck: every step watched twice, and the settle's extra step."""
+    """Simulated time that bounds a locked or pm deck: every step watched twice, and a step more of settle."""
     step = values["settle"] + values["watch"]
     return values["steps"] * (step + values["watch"]) + step + values["final_settle"] + values["final_watch"]
 

@@ -17,6 +17,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from gaitrip import kitsim
+from gaitrip.measure import lock
+from gaitrip.measure.quadrature import WaveformError
 from gaitrip.measure.figures import NGSPICE_ERROR_PATTERNS
 
 from . import benches
@@ -139,10 +141,10 @@ class Verdict:
 
 def corrected(frequency, step):
     """The frequency (Hz) that the trapezoidal rule, at the longest step given (s), reads as the one given."""
-    angle = math.pi * frequency * step
-    if not (math.isfinite(angle) and step > 0 and 0 < angle < math.pi / 2):
-        raise StudyError(f"no trapezoidal correction of {frequency:g} Hz at a step of {step:g} s")
-    return math.tan(angle) / (math.pi * step)
+    try:
+        return lock.trapezoidal(frequency, step)
+    except WaveformError as error:
+        raise StudyError(str(error)) from None
 
 
 def figure(run, name):

@@ -59,13 +59,16 @@ Ikick   0     loip  pulse(0 {{ kick_a }} {{ kick_at }} 5p 5p 10p 1)
    otherwise depends on the test before: pulling in from a slip takes longer
    than the settle, and a ring stepped from a locked neighbour can still ring
    at a few hundred MHz at the end of the watch. #}
-{% macro approach() %}
-  let edge_target = cal_new
+{% macro hold() %}
   let cal_new = cal_carrier
 {{ retune() }}  let cal_now = cal_now + {{ settle }}
   stop when time = $&cal_now
   resume
-  let cal_new = edge_target
+{% endmacro %}
+
+{% macro approach() %}
+  let edge_target = cal_new
+{{ hold() }}  let cal_new = edge_target
 {{ retune() }}{% endmacro %}
 
 {% macro full_test(side) %}
@@ -93,16 +96,26 @@ Ikick   0     loip  pulse(0 {{ kick_a }} {{ kick_at }} 5p 5p 10p 1)
 {% endmacro %}
 
 {% macro edge(side) %}
+{% set near = "p" if side > 0 else "n" %}
 * Edge on side {{ side }}: the calibration's short test brackets it from two
-* steps inside the start, outward in steps of {{ sweep_step }} of the carrier that
+* steps inside tt's window, outward in steps of {{ sweep_step }} of the carrier that
 * double after every {{ sweep_run }}th, or inward in steps that double each time,
-* and full tests bisect it from the locked side.
-  let cal_new = cal_carrier
-  if cal_locked eq 0
-{{ retune() }}    let cal_now = cal_now + {{ settle }}
-    stop when time = $&cal_now
-    resume
+* and full tests bisect it from the locked side. A fit point that did not
+* lock brackets the edge already.
+  let edge_start = {{ start_high if side > 0 else start_low }} * cal_carrier
+  echo "start side = {{ side }} offset = $&edge_start" >> {{ record }}
+  let edge_fit = -1
+  if fit_ok eq 1
+    let edge_fit = fit_{{ "high" if side > 0 else "low" }}
   end
+  let edge_known = fit_d
+  let edge_beyond = -1
+  if fit_lk{{ near }} eq 0
+    let edge_known = 0
+    let edge_beyond = fit_d
+  end
+  if cal_locked eq 0
+{{ hold() }}  end
   let edge_tests = 0
   let edge_sweeps = 0
   let edge_inside = edge_known
@@ -113,7 +126,6 @@ Ikick   0     loip  pulse(0 {{ kick_a }} {{ kick_at }} 5p 5p 10p 1)
   if edge_at le edge_inside
     let edge_at = edge_inside + edge_step
   end
-* A fit point that did not lock brackets the edge already
   if edge_outside ge 0
     let edge_at = -1
   end
@@ -254,41 +266,15 @@ if cal_band ge 0
       let fit_p3 = fit_pmp
 {{ adler_fit(fit_floor, record) }}
     end
-* The search starts from the window that tt gives, as this step reads it. The
-* fit's edges are recorded beside it, as the ring's phase is not Adler-shaped
-* near the carrier.
-    let edge_low = {{ start_low }} * cal_carrier
-    let edge_high = {{ start_high }} * cal_carrier
+* The fit's edges are recorded. The ring's phase is not Adler-shaped near the
+* carrier, so each search starts from tt's window, as this step reads it, and
+* takes the fit's edge only where that window proves too wide.
     if fit_ok eq 1
       let fit_low = fit_fl - fit_x0
       let fit_high = fit_fl + fit_x0
       echo "fit edges low = $&fit_low high = $&fit_high" >> {{ record }}
     end
-    let edge_start = edge_high
-    let edge_fit = -1
-    if fit_ok eq 1
-      let edge_fit = fit_high
-    end
-    let edge_known = fit_d
-    let edge_beyond = -1
-    if fit_lkp eq 0
-      let edge_known = 0
-      let edge_beyond = fit_d
-    end
-    echo "start side = 1 offset = $&edge_start" >> {{ record }}
 {{ edge(1) }}
-    let edge_start = edge_low
-    let edge_fit = -1
-    if fit_ok eq 1
-      let edge_fit = fit_low
-    end
-    let edge_known = fit_d
-    let edge_beyond = -1
-    if fit_lkn eq 0
-      let edge_known = 0
-      let edge_beyond = fit_d
-    end
-    echo "start side = -1 offset = $&edge_start" >> {{ record }}
 {{ edge(-1) }}
   end
   echo "simulated = $&cal_now" >> {{ record }}
