@@ -303,6 +303,9 @@ leaves after the limiter and the I/Q error of the ring, needs the tripler
   of Metal2 on P0) read 1.64° to 2.25° with ``signoff sim`` on a patched copy
   of commit 9223f23, and it must fail ``ppf_phase``.
 * The smallest differential drive that the limiter sees is 188 mV-pk at slow.
+* The filter's input nodes feed both its I and its Q sections, so a source
+  impedance on INP and INN couples the limiters and adds I/Q error. No
+  testbench has one, and Section 1 of the README states the condition.
 * The mirror's units run in weak inversion. At 0.3 V the largest error is
   0.81 % (fast), but at 0.2 V every output is 4.9 to 5.5 % short of its
   current. The sizing of step 4 must take this into account at the tail

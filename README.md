@@ -48,11 +48,13 @@ The tripler exists as a schematic only, rendered by `blocks/tripler/netlist.py` 
 | Port | Description |
 |---|---|
 | VDD, VSS | 1.2 V supply and ground |
-| INP, INN | 10 GHz differential reference, AC-coupled inside |
+| INP, INN | 10 GHz differential reference, 400 mV-pk from an ideal voltage source, AC-coupled inside |
 | IBIAS | 50 µA reference current into the pin |
 | B3 to B0 | band code, CMOS levels, set by the calibration |
 | LOIP, LOIN | I output, stage 1 tank |
 | LOQP, LOQN | Q output, stage 2 tank, leading I by 90° |
+
+Every figure is for INP and INN driven from ideal voltage sources. Source impedance adds I/Q error, and from 50 Ω per side the I/Q error fails the 5° row at slow.
 
 The tripler's benches are `freerun` (no injection; the nominal band code in sign-off, every code in `make crossings` and the sizing study), `locked`, `lock` and `pm`. The locked bench (`templates/benches/locked.sp.j2`) emulates the power-up calibration in the same transient. Each step applies a band code, settles 2 ns and tests the lock over 1 ns. The search starts at the nominal code, probes one code past each end of the run of locked codes that tt finds (codes 5 to 9) and then the end itself, moves both ends with the first locked code where the nominal one does not lock, and widens or narrows only where an end is not found there. It ends on the middle code of the run (the upper middle code for an even run). The ring is then settled 2 ns at that code, or 3 ns where the last step did not lock, and measured over a 5 ns watch. Its post script, `gaitrip/measure/locked.py`, applies the lock test of the watch, whose drift limit is 0.1 rad per 9 ns of watch, and prints only `in_lock = 0` where it fails.
 
